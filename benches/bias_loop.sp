@@ -36,13 +36,23 @@ CLO2N o2n   0     0.6p
 IPRB  0     pbias DC 0 AC 1
 CNUL  xbias.ea xbias.eb 1e-18
 
-.nodeset v(pbias)={vdd-0.75} v(pcas)={vdd-0.95} v(xbias.sx)=0 v(xbias.sy)={vdd}
+.nodeset v(pbias)={vdd-0.75} v(pcas)={vdd-0.95}
 
 .control
 save v(pbias)
 op
 let ib_ua = @m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 echo "ib_ua = $&ib_ua"
+
+* start-up injection into the core once it is on, and the sense branch
+let startup_na = abs(@m.xbias.xms5.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xbias.xms6.msky130_fd_pr__nfet_01v8[id])
+let startup_na = (startup_na + abs(@m.xbias.xms7.msky130_fd_pr__pfet_01v8[id]))*1e9
+echo "startup_na = $&startup_na"
+let startup_ppm = startup_na/ib_ua*1e3
+echo "startup_ppm = $&startup_ppm"
+let sense_na = (abs(@m.xbias.xms2a.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xms3.msky130_fd_pr__pfet_01v8[id]))*1e9
+echo "sense_na = $&sense_na"
+
 ac dec 40 10 1g
 alter cnul 1
 ac dec 40 10 1g

@@ -61,18 +61,29 @@ XCC   zc    o1    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ---------------------------------------------------------------------------
 * Start-up
 * ---------------------------------------------------------------------------
-* sx stays high while nb is low and pulls pbias and pcas down. Once the core
-* conducts, XMS1 wins over the long XMS2, the latch turns XMS2 off and the
-* branch carries leakage only.
+* The start-up holds no state. sx stays high while the core carries less
+* than the pull-up stack (about a fifth of I_B), and only then do XMS5 and
+* XMS6 pull pbias and pcas down. XMS7 holds o1 high meanwhile, because the
+* output stage would otherwise pull pbias up against the injection before the
+* op-amp has tail current.
 
-XMS1  sx    nb    VSS   VSS sky130_fd_pr__nfet_01v8     w=2    l=1   ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMS2  sx    sy    VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=10  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ weaker than XMS1 at I_B
+* zero-current sense
+XMS1  sx    nb    VSS   VSS sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58   $ mirrors about I_B once on
+XMS2A sx    VSS   su1   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=8   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ always-on stack, 0.1 to 0.3 uA
+XMS2B su1   VSS   su2   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=8   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ l=8 pieces, the l=20 bin fails at ss
+XMS2C su2   VSS   su3   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=8   ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMS2D su3   VSS   su4   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=8   ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMS2E su4   VSS   su5   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=8   ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMS2F su5   VSS   su6   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=8   ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMS2G su6   VSS   su7   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=8   ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMS2H su7   VSS   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=8   ad=0.12 as=0.12 pd=1.42  ps=1.42
 XMS3  sy    sx    VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42
 XMS4  sy    sx    VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42
-XMS5  pbias sx    VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42
-XMS6  pcas  sx    VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ pcas decoupling follows VDD up
-XCSX  sx    VDD   sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                              $ holds sx high on a fast ramp
-XCSY  sy    VSS   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* injection
+XMS5  pbias sx    VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ long for low leakage at 125 C
+XMS6  pcas  sx    VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMS7  o1    sy    VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=2   ad=0.12 as=0.12 pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------------------
 * OTA bias outputs, 2 I_B each
@@ -97,5 +108,7 @@ CWEA  ea    VSS   5f
 CWEB  eb    VSS   5f
 CWO1  o1    VSS   3f
 CWNB  nb    VSS   5f
+CWSX  sx    VSS   3f
+CWSY  sy    VSS   2f
 
 .ends wetherm_bias
