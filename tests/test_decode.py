@@ -69,3 +69,13 @@ def test_command_line(capsys):
     assert "temperature" in capsys.readouterr().out
     assert main([str(CASES / "stream_garbled.txt")]) == 2
     assert "other than 0 and 1" in capsys.readouterr().err
+
+
+def test_command_line_expected_count(capsys):
+    assert main(["--count", "60", "--clocks", "128", "--expect", "25"]) == 0
+    lines = dict(line.split("=", 1) for line in capsys.readouterr().out.splitlines())
+    expected = float(lines["expected    "].split()[0])
+    assert expected == pytest.approx(128 * mu_from_temperature(25.0), abs=0.01)
+    assert main(["--count", "60", "--clocks", "128", "--expect", "125"]) == 0
+    hot = dict(line.split("=", 1) for line in capsys.readouterr().out.splitlines())
+    assert float(hot["expected    "].split()[0]) > expected + 10

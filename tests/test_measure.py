@@ -5,8 +5,9 @@
 import numpy as np
 import pytest
 
-from wetherm.measure import (MeasureError, charge, crossings, ideal_count, phase_margin_deg,
-                             ratio_error_pct, sample_at, settle_time, worst)
+from wetherm.measure import (MeasureError, average, charge, crossings, decisions, ideal_count,
+                             phase_margin_deg, pointer_errors, ratio_error_pct, sample_at, settle_time,
+                             worst)
 
 
 def test_crossings_find_each_edge_direction():
@@ -93,3 +94,59 @@ def test_phase_margin_of_two_pole_loop():
 def test_garbled_or_missing_input_fails(call):
     with pytest.raises(MeasureError):
         call()
+
+
+def clocked_bits(pattern, vdd=1.8):
+    """A latch output that takes each bit 40 ns into its microsecond."""
+    time = np.linspace(0, len(pattern) * 1e-6, len(pattern) * 1000 + 1)
+    index = np.clip(((time - 40e-9) // 1e-6).astype(int), 0, len(pattern) - 1)
+    value = np.where(time < 40e-9, 0.0, np.asarray(pattern)[index] * vdd)
+    return time, value
+
+
+def test_decisions_read_each_clock_before_its_edge():
+    pattern = [1, 0, 0, 1, 1, 0, 1, 0]
+    time, value = clocked_bits(pattern)
+    edges = np.arange(1, len(pattern)) * 1e-6
+    assert list(decisions(time, value, edges, 0.9)) == pattern[:-1]
+
+
+def test_decisions_refuse_a_level_between_rails():
+    time, value = clocked_bits([1, 0, 1])
+    value[(time > 1.5e-6) & (time < 2.2e-6)] = 0.8
+    with pytest.raises(MeasureError):
+        decisions(time, value, [1e-6, 2e-6], 0.9)
+
+
+def one_hot(position):
+    state = np.zeros(8, dtype=bool)
+    state[position % 8] = True
+    return state
+
+
+def test_pointer_steps_only_after_a_zero():
+    bits = [0, 1, 1, 0, 0, 1, 0, 1]
+    position, states = 0, []
+    for bit in bits:
+        states.append(one_hot(position))
+        position += 1 - bit
+    assert pointer_errors(bits, states) == 0
+    stepped_after_one = [one_hot(index) for index in range(8)]
+    assert pointer_errors(bits, stepped_after_one) == 3
+    backwards = [one_hot(-index) for index in range(8)]
+    assert pointer_errors([0] * 8, backwards) == 7
+
+
+def test_pointer_must_be_one_hot():
+    states = [one_hot(0) for _ in range(4)]
+    states[2] = states[2] | one_hot(5)
+    assert pointer_errors([1, 1, 1, 1], states) == 3
+    with pytest.raises(MeasureError):
+        pointer_errors([1, 1], states)
+
+
+def test_average_of_a_pulse_train():
+    time = np.linspace(0, 4e-6, 40001)
+    value = np.where((time % 1e-6) < 0.25e-6, 8e-6, 0.0)
+    assert average(time, value, 0, 4e-6) == pytest.approx(2e-6, rel=2e-3)
+    assert average(time, value, 0, 0.25e-6) == pytest.approx(8e-6, rel=1e-3)

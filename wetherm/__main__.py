@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from .decode import DecodeError, decode_count, decode_stream, read_stream
+from .decode import DecodeError, decode_count, decode_stream, mu_from_temperature, read_stream
 
 
 def main(arguments=None):
@@ -14,6 +14,7 @@ def main(arguments=None):
     parser.add_argument("--count", type=int, help="count of ones, instead of a file")
     parser.add_argument("--clocks", type=int, default=4096, help="clocks of the conversion (with --count)")
     parser.add_argument("--offset", type=float, default=0.0, help="trim offset in C, from a 25 C reading")
+    parser.add_argument("--expect", type=float, metavar="C", help="also print the count the fit gives at this temperature")
     options = parser.parse_args(arguments)
     try:
         if options.count is not None:
@@ -28,6 +29,13 @@ def main(arguments=None):
     print(f"count       = {result['count']} of {result['clocks']}")
     print(f"mu          = {result['mu']:.6f}")
     print(f"temperature = {result['temperature_c']:.2f} C")
+    if options.expect is not None:
+        try:
+            expected = mu_from_temperature(options.expect + options.offset) * result["clocks"]
+        except DecodeError as error:
+            print(f"wetherm: {error}", file=sys.stderr)
+            return 2
+        print(f"expected    = {expected:.2f} of {result['clocks']} at {options.expect:g} C")
     return 0
 
 

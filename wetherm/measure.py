@@ -127,3 +127,41 @@ def phase_margin_deg(frequency, loop_gain):
     phase = np.unwrap(np.angle(loop_gain))
     crossing = phase[index] + share * (phase[index + 1] - phase[index])
     return float(180.0 + np.degrees(crossing) - 360.0 * np.round(np.degrees(phase[0]) / 360.0))
+
+
+def decisions(time, value, edges, threshold, before=2e-9):
+    """Levels of a logic waveform just before each edge, as 0 or 1.
+
+    A level within 40% of the threshold on either side is neither 0 nor 1
+    and fails, because the register that reads it would be metastable.
+    """
+    time, value = _waveform(time, value)
+    levels = sample_at(time, value, np.asarray(edges, dtype=float) - before)
+    unclear = np.abs(levels - threshold) < 0.6 * threshold
+    if unclear.any():
+        index = int(np.nonzero(unclear)[0][0])
+        raise MeasureError(f"decision {index} reads {levels[index]:.3f} V, neither 0 nor 1")
+    return (levels > threshold).astype(int)
+
+
+def pointer_errors(bits, states):
+    """Clocks on which the DEM pointer broke its rule.
+
+    states[i] holds the eight DEM lines during clock i and bits[i] the
+    decision of that clock. The pointer must be one-hot, advance by one
+    (line k to line k + 1) after a 0 and hold after a 1.
+    """
+    bits = np.asarray(bits, dtype=int)
+    states = np.asarray(states, dtype=bool)
+    if states.ndim != 2 or states.shape != (len(bits), 8):
+        raise MeasureError("states must hold eight lines for each decision")
+    errors = int(np.count_nonzero(states.sum(axis=1) != 1))
+    for index in range(len(bits) - 1):
+        expected = states[index] if bits[index] else np.roll(states[index], 1)
+        errors += int(not np.array_equal(states[index + 1], expected))
+    return errors
+
+
+def average(time, value, start, stop):
+    """Mean of a waveform between start and stop."""
+    return charge(time, value, start, stop) / (stop - start)
