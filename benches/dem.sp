@@ -48,20 +48,31 @@ XB5   pt5   0 0 vdd vdd dem5 sky130_fd_sc_hd__buf_2
 XB6   pt6   0 0 vdd vdd dem6 sky130_fd_sc_hd__buf_2
 XB7   pt7   0 0 vdd vdd dem7 sky130_fd_sc_hd__buf_2
 
-* The core starts from its on state so that one DEM cycle after 1.5 us of
-* settling is enough.
-.ic v(xbias.sx)=0 v(xbias.sy)={vdd}
+* The operating point brings the core up through its own start-up, and the
+* nodeset only speeds convergence.
 .nodeset v(pbias)={vdd-0.75} v(pcas)={vdd-0.95}
+
+* Gear integration, because trapezoidal rings on the branch current after
+* each DEM step and biases the charge integral.
+.option method=gear
 
 .control
 save i(vml) i(vmr)
-tran 2n 9.5u 0 5n
+set tmax = 5n
+tran 2n 9.2u 0 $tmax
 
-* branch charges over one cycle
-meas tran ql integ i(vml) from=1.5u to=9.5u
-meas tran qr integ i(vmr) from=1.5u to=9.5u
-let ratio_error_pct = abs(qr/ql/7 - 1)*100
+* branch charges over one whole cycle, windows on the pointer edges
+let ql = 0
+let qr = 0
+meas tran ql integ i(vml) from=1u to=9u
+meas tran qr integ i(vmr) from=1u to=9u
+let ratio_error_pct = 1000
+if ql > 0
+  let ratio_error_pct = abs(qr/ql/7 - 1)*100
+end
 echo "ratio_error_pct = $&ratio_error_pct"
+let ib_ua = ql/8u*1e6
+echo "ib_ua = $&ib_ua"
 
 * settled currents, last 100 ns of each state
 let il = 0
@@ -70,6 +81,8 @@ let k = 2
 repeat 8
   let t1 = k*1u - 0.1u
   let t2 = k*1u
+  let ilk = 0
+  let irk = 0
   meas tran ilk avg i(vml) from=$&t1 to=$&t2
   meas tran irk avg i(vmr) from=$&t1 to=$&t2
   let il = il + ilk
@@ -78,7 +91,5 @@ repeat 8
 end
 let settled_error_pct = abs(ir/il/7 - 1)*100
 echo "settled_error_pct = $&settled_error_pct"
-let ib_ua = ql/8u*1e6
-echo "ib_ua = $&ib_ua"
 .endc
 .end
