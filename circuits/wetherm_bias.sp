@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * wetherm_bias.sp    PTAT bias core with start-up
 * ---------------------------------------------------------------------------
-* Unit source: pfet_01v8_lvt w=2 l=4 on pbias, cascoded by pfet_01v8_lvt
+* Unit source: pfet_01v8_lvt w=4 l=8 on pbias, cascoded by pfet_01v8_lvt
 * w=1 l=0.5 on pcas, gives I_B = VT ln 8 / R_B (1.0 uA at tt).
 
 .subckt wetherm_bias VDD VSS pbias pcas iota1 iota2
@@ -11,9 +11,9 @@
 * ---------------------------------------------------------------------------
 
 * unit sources
-XMPA  sa    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=4   ad=0.58 as=0.58 pd=4.58  ps=4.58   $ gm/ID 9, area for matching
+XMPA  sa    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ long unit, DEM needs its output resistance
 XMCA  ea    pcas  sa    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMPB  sb    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=4   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMPB  sb    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMCB  eb    pcas  sb    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * 1:8 PNP pair and R_B
@@ -32,11 +32,11 @@ XQ8H  VSS   VSS   e8    sky130_fd_pr__pnp_05v5_W3p40L3p40
 * NMOS bias and cascode gate
 * ---------------------------------------------------------------------------
 
-XMPR  sr    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=4   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMPR  sr    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMCR  nb    pcas  sr    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMN8  nb    nb    VSS   VSS sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ weak inversion, low VDS need of tail
 XMN9  pcas  nb    VSS   VSS sky130_fd_pr__nfet_01v8     w=2    l=4   ad=0.58 as=0.58 pd=4.58  ps=4.58   $ I_B/2
-XMPC  pcas  pcas  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ leaves 0.3 V or more across the units
+XMPC  pcas  pcas  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ 0.42 V across the units at slow, 0.35 V for the cascodes
 
 * ---------------------------------------------------------------------------
 * Two-stage Miller op-amp
@@ -50,9 +50,12 @@ XMP3  d1    d1    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=2   ad=0.29 as=
 XMP4  o1    d1    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=2   ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * output stage
-XMP6A pbias o1    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=2   ad=0.29 as=0.29 pd=2.58  ps=2.58   $ twice XMP4, no systematic offset
+XMP6A pbias o1    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=2   ad=0.29 as=0.29 pd=2.58  ps=2.58   $ four times XMP4, no systematic offset
 XMP6B pbias o1    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=2   ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMN7  pbias nb    VSS   VSS sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMP6C pbias o1    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=2   ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMP6D pbias o1    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=2   ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMN7A pbias nb    VSS   VSS sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 2 I_B against the pbias gate load
+XMN7B pbias nb    VSS   VSS sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * Miller compensation
 XRZ   pbias zc    VSS   sky130_fd_pr__res_high_po w=0.35 l=300                                       $ zero below unity gain, 290 kOhm
@@ -89,12 +92,12 @@ XMS7  o1    sy    VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=2   ad=0.12 as=
 * OTA bias outputs, 2 I_B each
 * ---------------------------------------------------------------------------
 
-XMI1A s1a   pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=4   ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMI1B s1b   pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=4   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMI1A s1a   pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMI1B s1b   pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMC1A iota1 pcas  s1a   VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMC1B iota1 pcas  s1b   VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMI2A s2a   pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=4   ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMI2B s2b   pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=4   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMI2A s2a   pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMI2B s2b   pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMC2A iota2 pcas  s2a   VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMC2B iota2 pcas  s2b   VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 

@@ -9,7 +9,7 @@
 * Unit 0
 * ---------------------------------------------------------------------------
 
-XMU0  m0    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same unit as the bias core
+XMU0  m0    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same unit as the bias core
 XML0  src_l gl0   m0    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small gate, under 8 fF per node
 XMR0  src_r gr0   m0    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -27,7 +27,7 @@ XPR0  gr0   db0   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as
 * Unit 1
 * ---------------------------------------------------------------------------
 
-XMU1  m1    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMU1  m1    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML1  src_l gl1   m1    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR1  src_r gr1   m1    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -45,7 +45,7 @@ XPR1  gr1   db1   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as
 * Unit 2
 * ---------------------------------------------------------------------------
 
-XMU2  m2    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMU2  m2    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML2  src_l gl2   m2    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR2  src_r gr2   m2    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -63,7 +63,7 @@ XPR2  gr2   db2   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as
 * Unit 3
 * ---------------------------------------------------------------------------
 
-XMU3  m3    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMU3  m3    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML3  src_l gl3   m3    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR3  src_r gr3   m3    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -81,7 +81,7 @@ XPR3  gr3   db3   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as
 * Unit 4
 * ---------------------------------------------------------------------------
 
-XMU4  m4    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMU4  m4    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML4  src_l gl4   m4    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR4  src_r gr4   m4    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -99,7 +99,7 @@ XPR4  gr4   db4   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as
 * Unit 5
 * ---------------------------------------------------------------------------
 
-XMU5  m5    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMU5  m5    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML5  src_l gl5   m5    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR5  src_r gr5   m5    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -117,7 +117,7 @@ XPR5  gr5   db5   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as
 * Unit 6
 * ---------------------------------------------------------------------------
 
-XMU6  m6    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMU6  m6    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML6  src_l gl6   m6    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR6  src_r gr6   m6    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -135,7 +135,7 @@ XPR6  gr6   db6   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as
 * Unit 7
 * ---------------------------------------------------------------------------
 
-XMU7  m7    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMU7  m7    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML7  src_l gl7   m7    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR7  src_r gr7   m7    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
