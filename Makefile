@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all tables fit cases rtl test signoff conversion clean
+.PHONY: all packages tables fit cases rtl test signoff conversion clean
 
 all: tables rtl
 
@@ -33,8 +33,14 @@ test:
 signoff:
 	signoff run signoff/wetherm.toml
 
-conversion:
-	signoff sim signoff/wetherm.toml circuit --corner tt
+# Python packages that the scripts and tests import
+packages:
+	$(PYTHON) -m pip install --quiet numpy scipy pytest
+
+# one 128-clock conversion of the whole circuit at tt, 1.8 V and 25 C
+conversion: packages
+	signoff sim signoff/wetherm.toml circuit --corner tt --at temp=25 -j 1 --out build/conversion
+	$(PYTHON) -m wetherm --expect 25 build/conversion/spec/circuit/*/bitstream.txt
 
 clean:
 	rm -rf build
