@@ -2,7 +2,7 @@
 * wetherm_bias.sp    PTAT bias core with start-up
 * ---------------------------------------------------------------------------
 * Unit source: pfet_01v8_lvt w=4 l=8 on pbias, cascoded by pfet_01v8_lvt
-* w=1 l=0.5 on pcas, gives I_B = VT ln 8 / R_B (1.0 uA at tt).
+* w=2 l=0.5 on pcas, gives I_B = VT ln 8 / R_B (1.0 uA at tt).
 
 .subckt wetherm_bias VDD VSS pbias pcas iota1 iota2
 
@@ -12,9 +12,9 @@
 
 * unit sources
 XMPA  sa    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ long unit, DEM needs its output resistance
-XMCA  ea    pcas  sa    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMCA  ea    pcas  sa    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMPB  sb    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMCB  eb    pcas  sb    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMCB  eb    pcas  sb    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * 1:8 PNP pair and R_B
 XQ1   VSS   VSS   ea    sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -33,7 +33,7 @@ XQ8H  VSS   VSS   e8    sky130_fd_pr__pnp_05v5_W3p40L3p40
 * ---------------------------------------------------------------------------
 
 XMPR  sr    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMCR  nb    pcas  sr    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMCR  nb    pcas  sr    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMN8  nb    nb    VSS   VSS sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ weak inversion, low VDS need of tail
 XMN9  pcas  nb    VSS   VSS sky130_fd_pr__nfet_01v8     w=2    l=4   ad=0.58 as=0.58 pd=4.58  ps=4.58   $ I_B/2
 XMPC  pcas  pcas  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ 0.42 V across the units at slow, 0.35 V for the cascodes

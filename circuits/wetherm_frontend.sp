@@ -10,8 +10,8 @@
 * ---------------------------------------------------------------------------
 
 XMU0  m0    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same unit as the bias core
-XML0  src_l gl0   m0    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small gate, under 8 fF per node
-XMR0  src_r gr0   m0    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML0  src_l gl0   m0    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ w=2 for VT match, gate node still about 6 fF
+XMR0  src_r gr0   m0    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XIN0  db0   dem0  VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIP0  db0   dem0  VDD   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -28,8 +28,8 @@ XPR0  gr0   db0   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as
 * ---------------------------------------------------------------------------
 
 XMU1  m1    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML1  src_l gl1   m1    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR1  src_r gr1   m1    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML1  src_l gl1   m1    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1  src_r gr1   m1    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XIN1  db1   dem1  VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIP1  db1   dem1  VDD   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -46,8 +46,8 @@ XPR1  gr1   db1   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as
 * ---------------------------------------------------------------------------
 
 XMU2  m2    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML2  src_l gl2   m2    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR2  src_r gr2   m2    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML2  src_l gl2   m2    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR2  src_r gr2   m2    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XIN2  db2   dem2  VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIP2  db2   dem2  VDD   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -64,8 +64,8 @@ XPR2  gr2   db2   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as
 * ---------------------------------------------------------------------------
 
 XMU3  m3    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML3  src_l gl3   m3    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR3  src_r gr3   m3    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML3  src_l gl3   m3    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR3  src_r gr3   m3    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XIN3  db3   dem3  VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIP3  db3   dem3  VDD   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -82,8 +82,8 @@ XPR3  gr3   db3   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as
 * ---------------------------------------------------------------------------
 
 XMU4  m4    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML4  src_l gl4   m4    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR4  src_r gr4   m4    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML4  src_l gl4   m4    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR4  src_r gr4   m4    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XIN4  db4   dem4  VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIP4  db4   dem4  VDD   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -100,8 +100,8 @@ XPR4  gr4   db4   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as
 * ---------------------------------------------------------------------------
 
 XMU5  m5    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML5  src_l gl5   m5    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR5  src_r gr5   m5    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML5  src_l gl5   m5    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR5  src_r gr5   m5    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XIN5  db5   dem5  VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIP5  db5   dem5  VDD   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -118,8 +118,8 @@ XPR5  gr5   db5   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as
 * ---------------------------------------------------------------------------
 
 XMU6  m6    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML6  src_l gl6   m6    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR6  src_r gr6   m6    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML6  src_l gl6   m6    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR6  src_r gr6   m6    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XIN6  db6   dem6  VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIP6  db6   dem6  VDD   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -136,8 +136,8 @@ XPR6  gr6   db6   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as
 * ---------------------------------------------------------------------------
 
 XMU7  m7    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML7  src_l gl7   m7    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR7  src_r gr7   m7    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML7  src_l gl7   m7    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR7  src_r gr7   m7    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XIN7  db7   dem7  VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIP7  db7   dem7  VDD   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
