@@ -36,7 +36,7 @@ XMPR  sr    pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8   ad=1.16 as=
 XMCR  nb    pcas  sr    VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMN8  nb    nb    VSS   VSS sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ weak inversion, low VDS need of tail
 XMN9  pcas  nb    VSS   VSS sky130_fd_pr__nfet_01v8     w=2    l=4   ad=0.58 as=0.58 pd=4.58  ps=4.58   $ I_B/2
-XMPC  pcas  pcas  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ 0.42 V across the units at slow, 0.35 V for the cascodes
+XMPC  pcas  pcas  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ 0.45 V across the units at slow, 0.33 V for the cascodes
 
 * ---------------------------------------------------------------------------
 * Two-stage Miller op-amp
