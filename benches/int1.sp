@@ -49,7 +49,7 @@ XMOD  vdd 0 vbe_l vbe_r iota1 iota2 int_rst ph1 ph1_b ph1c ph1s ph1s_b
 .option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7
 
 .control
-save v(vdd) v(ph2) v(vbe_r) v(vbe_l) v(xmod.x1p) v(xmod.x1n) @m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vdd) v(clk) v(ph2) v(vbe_r) v(vbe_l) v(xmod.x1p) v(xmod.x1n) @m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
 let case = 0
 let settle = vector(2)
 let steps = vector(2)
@@ -73,10 +73,10 @@ repeat 2
   let tset = 1
   meas tran vddq find v(vdd) at=2u
   let half = 0.5*vddq
-  let high = 0.95*vddq
   meas tran tph2 when v(ph2)=$&half rise=1 td=2.4u
-  meas tran tend when v(ph2)=$&high fall=1 td=2.9u
-  * end of ph2 taken before its falling edge starts to inject charge
+  meas tran tend when v(clk)=$&half rise=1 td=2.9u
+  * The end of ph2 is taken at the clock edge that ends it. ph2_b and the
+  * CMFB switches move a gate delay before ph2 itself falls.
   let x1d = v(xmod.x1p) - v(xmod.x1n)
   meas tran x1start find x1d at=$&tph2
   meas tran x1end   find x1d at=$&tend

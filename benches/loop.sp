@@ -47,7 +47,7 @@ XMOD  vdd 0 vbe_l vbe_r iota1 iota2 int_rst ph1 ph1_b ph1c ph1s ph1s_b
 
 .control
 let alpha  = 13                    $ drawn alpha of the modulator
-let ratio1 = 8                     $ C_i1 / Cu
+let ratio1 = 8.2                   $ C_i1 / Cu
 let nclk   = 128
 let first  = 4                     $ first counted clock, the one that releases the integrators
 

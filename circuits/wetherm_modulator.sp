@@ -8,10 +8,11 @@
 * ---------------------------------------------------------------------------
 * Switch drivers
 * ---------------------------------------------------------------------------
-* a1, r1: input plates of the selected bank to their ph1 levels.
-* a2, r2: input plates to their ph2 levels, in ph2 and, for the bank that is
-* not selected, in ph1 too, so that its plates are held and its right plates
-* still carry the same offset charge every clock.
+* Input plates go to their ph1 levels on ph1s and to their ph2 levels on
+* ph2d when their bank is selected. A bank that is not selected is held at
+* one level in both phases, so its right plates still carry the same offset
+* charge every clock. The alpha bank is held at VBE_R rather than VBE_L,
+* because Q_L's emitter impedance in series with 650 fF slows OTA1.
 
 XGA1   ph1s_b sel   VSS VSS VDD VDD a1     sky130_fd_sc_hd__nor2_1
 XGA1B  a1           VSS VSS VDD VDD a1_b   sky130_fd_sc_hd__inv_1
@@ -21,6 +22,10 @@ XGA2B  ph2d   r1    VSS VSS VDD VDD a2_b   sky130_fd_sc_hd__nor2_1
 XGA2   a2_b         VSS VSS VDD VDD a2     sky130_fd_sc_hd__inv_1
 XGR2B  ph2d   a1    VSS VSS VDD VDD r2_b   sky130_fd_sc_hd__nor2_1
 XGR2   r2_b         VSS VSS VDD VDD r2     sky130_fd_sc_hd__inv_1
+XGB1B  ph2d   sel   ph1s VSS VSS VDD VDD b1_b sky130_fd_sc_hd__a21oi_1
+XGB1   b1_b         VSS VSS VDD VDD b1     sky130_fd_sc_hd__inv_1
+XGB2   ph2d_b sel   VSS VSS VDD VDD b2     sky130_fd_sc_hd__nor2_1
+XGB2B  b2           VSS VSS VDD VDD b2_b   sky130_fd_sc_hd__inv_1
 
 * integrator reset
 XGRB   int_rst      VSS VSS VDD VDD rst_b  sky130_fd_sc_hd__inv_1
@@ -46,15 +51,16 @@ XCDI   vcm_in VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30                     $ 
 * Input plates, alpha bank
 * ---------------------------------------------------------------------------
 * Positive half: VBE_R in ph1, VBE_L in ph2. Negative half the reverse.
+* Transmission gates of lvt devices pass 0.9 V at ss, 1.62 V, -40 C.
 
-XNAP1  lap    a1    vbe_r VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPAP1  lap    a1_b  vbe_r VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ gates pass VBE at 1.62 V
-XNAP2  lap    a2    vbe_l VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPAP2  lap    a2_b  vbe_l VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNAN1  lan    a1    vbe_l VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPAN1  lan    a1_b  vbe_l VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNAN2  lan    a2    vbe_r VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPAN2  lan    a2_b  vbe_r VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNAP1  lap    b1    vbe_r VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPAP1  lap    b1_b  vbe_r VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNAP2  lap    b2    vbe_l VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPAP2  lap    b2_b  vbe_l VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNAN1  lan    a1    vbe_l VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPAN1  lan    a1_b  vbe_l VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNAN2  lan    a2    vbe_r VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPAN2  lan    a2_b  vbe_r VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------------------
 * Input plates, VBE bank
@@ -62,10 +68,10 @@ XPAN2  lan    a2_b  vbe_r VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * Positive half: VSS in ph1, VBE_R in ph2. Negative half the reverse.
 
 XNRP1  lrp    r1    VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNRP2  lrp    r2    vbe_r VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPRP2  lrp    r2_b  vbe_r VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNRN1  lrn    r1    vbe_r VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPRN1  lrn    r1_b  vbe_r VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRP2  lrp    r2    vbe_r VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPRP2  lrp    r2_b  vbe_r VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRN1  lrn    r1    vbe_r VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPRN1  lrn    r1_b  vbe_r VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNRN2  lrn    r2    VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------------------
@@ -118,13 +124,15 @@ XCRN0  tn     lrn   sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 * First integrator
 * ---------------------------------------------------------------------------
 
-XCI1P  s1n    x1p   sky130_fd_pr__cap_mim_m3_1 w=14 l=14                      $ C_i1 = 400 fF, peak x1 near 0.3 V differential
-XCI1N  s1p    x1n   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCI1P  s1n    x1p   sky130_fd_pr__cap_mim_m3_1 w=14.17 l=14.17                $ C_i1 = 410 fF, settled x1 within 0.3 V differential
+XCI1N  s1p    x1n   sky130_fd_pr__cap_mim_m3_1 w=14.17 l=14.17
 
-XNI1P  s1n    rst   x1p   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPI1P  s1n    rst_b x1p   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNI1N  s1p    rst   x1n   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPI1N  s1p    rst_b x1n   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* lvt devices, so the reset passes mid-rail at ss, 1.62 V, -40 C. Their
+* leakage follows x1, which averages to zero, so it does not bias mu.
+XNI1P  s1n    rst   x1p   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPI1P  s1n    rst_b x1p   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNI1N  s1p    rst   x1n   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPI1N  s1p    rst_b x1n   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 XOTA1  VDD VSS iota1 s1p s1n x1p x1n vcm_out ph1 ph1_b ph2 ph2_b wetherm_ota
 
@@ -132,14 +140,14 @@ XOTA1  VDD VSS iota1 s1p s1n x1p x1n vcm_out ph1 ph1_b ph2 ph2_b wetherm_ota
 * Second integrator input, C_s2 samples x1 on ph1s
 * ---------------------------------------------------------------------------
 
-XNSP1  lsp    ph1s  x1p   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPSP1  lsp    ph1s_b x1p  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNSN1  lsn    ph1s  x1n   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPSN1  lsn    ph1s_b x1n  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNSP2  lsp    ph2d  vcm_out VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPSP2  lsp    ph2d_b vcm_out VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNSN2  lsn    ph2d  vcm_out VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPSN2  lsn    ph2d_b vcm_out VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNSP1  lsp    ph1s  x1p   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPSP1  lsp    ph1s_b x1p   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNSN1  lsn    ph1s  x1n   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPSN1  lsn    ph1s_b x1n   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNSP2  lsp    ph2d  vcm_out VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPSP2  lsp    ph2d_b vcm_out VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNSN2  lsn    ph2d  vcm_out VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPSN2  lsn    ph2d_b vcm_out VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 XNUP1  usp    ph1   vcm_in VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNUP2  usp    ph2   s2n   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -167,10 +175,10 @@ XCFN1  s2n    x1n   sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCI2P  s2n    x2p   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92                  $ C_i2 = 100 fF, v within 0.25 V differential
 XCI2N  s2p    x2n   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-XNI2P  s2n    rst   x2p   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPI2P  s2n    rst_b x2p   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNI2N  s2p    rst   x2n   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPI2N  s2p    rst_b x2n   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNI2P  s2n    rst   x2p   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPI2P  s2n    rst_b x2p   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNI2N  s2p    rst   x2n   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPI2N  s2p    rst_b x2n   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 XOTA2  VDD VSS iota2 s2p s2n x2p x2n vcm_out ph1 ph1_b ph2 ph2_b wetherm_ota
 

@@ -5,52 +5,52 @@
 .subckt wetherm_ota VDD VSS ibias inp inn outp outn vcm ph1 ph1_b ph2 ph2_b
 
 * Bias mirrors
-XMNB  ibias ibias VSS   VSS sky130_fd_pr__nfet_01v8     w=1   l=2 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 2 uA diode, gm/ID 10
-XMNP  pb    ibias VSS   VSS sky130_fd_pr__nfet_01v8     w=1   l=2 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 2 uA into PMOS diode
-XMPB  pb    pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2   l=2 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ lvt for headroom at 1.62 V
-XMNQ  vcp   ibias VSS   VSS sky130_fd_pr__nfet_01v8     w=1   l=2 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMPQ  vcp   vcp   pq    VDD sky130_fd_pr__pfet_01v8_lvt w=1   l=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMPR  pq    vcp   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1   l=8 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ weak device sets cascode VDS
-XMPN  vcn   pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2   l=2 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMNN  vcn   vcn   nq    VSS sky130_fd_pr__nfet_01v8     w=1   l=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMNR  nq    vcn   VSS   VSS sky130_fd_pr__nfet_01v8     w=1   l=8 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ weak device sets cascode VDS
+XMNB  ibias ibias VSS   VSS sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 2 uA diode, same W/L per uA as the sinks
+XMNP  pb    ibias VSS   VSS sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 2 uA into PMOS diode
+XMPB  pb    pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ lvt for headroom at 1.62 V
+XMNQ  vcp   ibias VSS   VSS sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMPQ  vcp   vcp   pq    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMPR  pq    vcp   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ triode device, 0.3 to 0.4 V across each top source
+XMPN  vcn   pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMNN  vcn   vcn   nq    VSS sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMNR  nq    vcn   VSS   VSS sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ weak device sets cascode VDS
 
 * Input pair and tail
-XMT   tail  pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=2 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 8 uA, 4 x ibias
-XM1   fa    inp   tail  VDD sky130_fd_pr__pfet_01v8_lvt w=42  l=1 ad=12.18 as=12.18 pd=84.58 ps=84.58  $ gm/ID 16, 64 uS at tt
-XM2   fb    inn   tail  VDD sky130_fd_pr__pfet_01v8_lvt w=42  l=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMT   tail  pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=24   l=2    ad=6.96  as=6.96  pd=48.58 ps=48.58 $ 6 x ibias, 11 uA at tt
+XM1   fa    inp   tail  VDD sky130_fd_pr__pfet_01v8_lvt w=42   l=1    ad=12.18 as=12.18 pd=84.58 ps=84.58 $ gm/ID 15
+XM2   fb    inn   tail  VDD sky130_fd_pr__pfet_01v8_lvt w=42   l=1    ad=12.18 as=12.18 pd=84.58 ps=84.58
 
 * Folding sinks and NMOS cascodes
-XMSA  fa    cmfb  VSS   VSS sky130_fd_pr__nfet_01v8     w=3   l=2 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 6 uA, gate from CMFB
-XMSB  fb    cmfb  VSS   VSS sky130_fd_pr__nfet_01v8     w=3   l=2 ad=0.87  as=0.87  pd=6.58  ps=6.58
-XMCA  outn  vcn   fa    VSS sky130_fd_pr__nfet_01v8     w=2   l=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMCB  outp  vcn   fb    VSS sky130_fd_pr__nfet_01v8     w=2   l=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMSA  fa    cmfb  VSS   VSS sky130_fd_pr__nfet_01v8     w=8    l=4    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 4 x ibias, gate from CMFB, long for output resistance
+XMSB  fb    cmfb  VSS   VSS sky130_fd_pr__nfet_01v8     w=8    l=4    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMCA  outn  vcn   fa    VSS sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMCB  outp  vcn   fb    VSS sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * PMOS sources and cascodes
-XMUA  ta    pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2   l=2 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2 uA per side
-XMUB  tb    pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2   l=2 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMDA  outn  vcp   ta    VDD sky130_fd_pr__pfet_01v8_lvt w=4   l=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMDB  outp  vcp   tb    VDD sky130_fd_pr__pfet_01v8_lvt w=4   l=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMUA  ta    pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 2 uA per side
+XMUB  tb    pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMDA  outn  vcp   ta    VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMDB  outp  vcp   tb    VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * CMFB sensing capacitors
-XCCP  outp  cmfb  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCCN  outn  cmfb  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCCP  outp  cmfb  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCCN  outn  cmfb  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * CMFB refresh capacitors, vcm and ibias in ph1, outputs in ph2
-XCSP  rp    rq    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCSN  rn    rm    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XS1N  rp    ph1   vcm   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS1P  rp    ph1_b vcm   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2N  rn    ph1   vcm   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2P  rn    ph1_b vcm   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS3N  rq    ph1   ibias VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS4N  rm    ph1   ibias VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS5N  rp    ph2   outp  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS5P  rp    ph2_b outp  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS6N  rn    ph2   outn  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS6P  rn    ph2_b outn  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS7N  rq    ph2   cmfb  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS8N  rm    ph2   cmfb  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCSP  rp    rq    sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCSN  rn    rm    sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XS1N  rp    ph1   vcm   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XS1P  rp    ph1_b vcm   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XS2N  rn    ph1   vcm   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XS2P  rn    ph1_b vcm   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XS3N  rq    ph1   ibias VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XS4N  rm    ph1   ibias VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XS5N  rp    ph2   outp  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XS5P  rp    ph2_b outp  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XS6N  rn    ph2   outn  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XS6P  rn    ph2_b outn  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XS7N  rq    ph2   cmfb  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XS8N  rm    ph2   cmfb  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * Estimated wire loads, dropped once the block is drawn
 CWOP  outp  VSS 10f
