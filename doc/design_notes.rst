@@ -37,6 +37,31 @@ In ngspice through d_cosim the controller counted about two clocks for each edge
 
 The first bias core, with a 20 x 20 um Miller capacitor and a 40 um nulling resistor, gave a loop phase margin of -17 degrees at tt in bias_loop. A 30 x 30 um capacitor and a 290 kOhm nulling resistor (res_high_po, w = 0.35, l = 300) place the zero below the unity-gain frequency. `signoff sim signoff/wetherm.toml bias_loop` then gave 77.2, 79.9 and 75.1 degrees at tt, slow and fast.
 
+1.7 Start-up latch failed on slow supply ramps
+----------------------------------------------
+
+The first start-up was a latch whose power-up state came from a capacitor to VDD, so a 1 ms supply ramp left the core at zero current and a brown-out never restarted it. It was replaced by a sense branch with no stored state. A copy of the core current is compared with an always-on pull-up of 0.09 to 0.26 uA, and the branch pulls pbias and pcas down and holds o1 high only while the core carries less than about a fifth of I_B. bias_start covers a 1 us ramp, 10 ms ramps at -40 and 125 C and a brown-out.
+
+1.8 Long minimum-width devices fail parameter checks at ss and ff
+-----------------------------------------------------------------
+
+nfet_01v8 and pfet_01v8 at w = 0.42 um and l = 20 um stop ngspice at ss with a negative Pclm, and pfet_01v8 at w = 0.55 um and l = 8 um and pfet_01v8_lvt at w = 0.55 um fail the same way at ff. An early sink stack built from such devices made the slow operating point fail. Long devices are now series stacks of l = 8 um pieces.
+
+1.9 DEM residue from cascode threshold mismatch
+-----------------------------------------------
+
+DEM does not cancel a threshold difference between the two cascodes of one unit. The difference moves the mirror drain, and the mirror's output conductance turns it into a current difference. With 0.30 V across the mirrors at slow this gave up to 0.35% over 40 seeds. Longer mirrors (w = 4 um, l = 8 um), 0.45 V across them (XMPC l = 12 um) and w = 2 um cascodes brought the worst seed to 0.066%, with the gate nodes near 6 fF by estimate.
+
+1.10 Larger pbias load cost bias loop phase margin
+--------------------------------------------------
+
+Four times the mirror gate area moved the op-amp's second pole near the unity-gain frequency, and the phase margin fell to 52 degrees at fast. The output stage was doubled to 2 I_B, with four XMP6 devices so that the mirror ratio and the offset stay balanced, and the margin returned to 67 to 72 degrees.
+
+1.11 A floating Miller plate makes the operating point singular
+---------------------------------------------------------------
+
+A planted fault that left one end of the Miller capacitor on a net of its own made the operating point singular, and the pseudo-transient settled on a wrong state instead of showing the lost compensation. The planted fault returns the capacitor to VSS, so the phase margin itself fails.
+
 2 Open points
 =============
 
