@@ -21,16 +21,16 @@ XM1   fa    inp   tail  VDD sky130_fd_pr__pfet_01v8_lvt w=42   l=1    ad=12.18 a
 XM2   fb    inn   tail  VDD sky130_fd_pr__pfet_01v8_lvt w=42   l=1    ad=12.18 as=12.18 pd=84.58 ps=84.58
 
 * Folding sinks and NMOS cascodes
-XMSA  fa    cmfb  VSS   VSS sky130_fd_pr__nfet_01v8     w=8    l=4    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 4 x ibias, gate from CMFB, long for output resistance
-XMSB  fb    cmfb  VSS   VSS sky130_fd_pr__nfet_01v8     w=8    l=4    ad=2.32  as=2.32  pd=16.58 ps=16.58
-XMCA  outn  vcn   fa    VSS sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMCB  outp  vcn   fb    VSS sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMSA  fa    cmfb  VSS   VSS sky130_fd_pr__nfet_01v8     w=12   l=4    ad=3.48  as=3.48  pd=24.58 ps=24.58 $ 6 x ibias, gate from CMFB, long for output resistance
+XMSB  fb    cmfb  VSS   VSS sky130_fd_pr__nfet_01v8     w=12   l=4    ad=3.48  as=3.48  pd=24.58 ps=24.58
+XMCA  outn  vcn   fa    VSS sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMCB  outp  vcn   fb    VSS sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * PMOS sources and cascodes
-XMUA  ta    pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 2 uA per side
-XMUB  tb    pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMDA  outn  vcp   ta    VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
-XMDB  outp  vcp   tb    VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMUA  ta    pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=12   l=2    ad=3.48  as=3.48  pd=24.58 ps=24.58 $ 3 x ibias, the sinks carry the whole tail when it slews
+XMUB  tb    pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=12   l=2    ad=3.48  as=3.48  pd=24.58 ps=24.58
+XMDA  outn  vcp   ta    VDD sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
+XMDB  outp  vcp   tb    VDD sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 * CMFB sensing capacitors
 XCCP  outp  cmfb  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5

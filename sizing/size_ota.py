@@ -1,51 +1,68 @@
 # ---------------------------------------------------------------------------
-# size_ota.py    folded-cascode OTA sizes from gm/ID tables
+# size_ota.py    folded-cascode OTA operating points from gm/ID tables
 # ---------------------------------------------------------------------------
+"""Operating points of the wetherm_ota devices at their drawn sizes.
+
+    python3 sizing/size_ota.py
+
+The pair width is chosen for gm at ss, 125 C (int1 settling) and for area
+(offset); the script reads gm/ID for each device from the tables at the
+currents that ibias sets, so the drawn sizes can be checked against it.
+"""
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gmid
 
-# Budgets and targets
-IBIAS_TT    = 2.0e-6    # from iota1, 2 I_B
-IBIAS_SS125 = IBIAS_TT / 1.21
-TAIL_RATIO  = 4         # tail = 4 ibias, 8 uA at tt
-GM_SS125    = 45e-6
-PAIR_L      = 1.0
-PAIR_GMID   = 16.0
+# ---------------------------------------------------------------------------
+# Budgets and drawn sizes
+# ---------------------------------------------------------------------------
+
+IBIAS_TT    = 2.0e-6            # from iota1, 2 I_B
+IBIAS_SS125 = IBIAS_TT * 0.82   # I_B at ss, 125 C, res high
+GM_SS125    = 45e-6             # design review R1
+TAIL_RATIO  = 6                 # tail, 6 ibias
+TOP_RATIO   = 3                 # each top source, 3 ibias
+SINK_RATIO  = 6                 # each sink, carries the whole tail when the pair slews
+
+# name, device, W, L (um), current in units of ibias
+DEVICES = [
+    ("input pair", "pfet_01v8_lvt", 42.0, 1.0, TAIL_RATIO / 2),
+    ("tail",       "pfet_01v8_lvt", 24.0, 2.0, TAIL_RATIO),
+    ("fold sink",  "nfet_01v8",     12.0, 4.0, SINK_RATIO),
+    ("n cascode",  "nfet_01v8",      8.0, 2.0, SINK_RATIO - TAIL_RATIO / 2),
+    ("top source", "pfet_01v8_lvt", 12.0, 2.0, TOP_RATIO),
+    ("p cascode",  "pfet_01v8_lvt", 16.0, 2.0, TOP_RATIO),
+]
 
 
-def pair_width():
-    half_tt = TAIL_RATIO * IBIAS_TT / 2
-    point = gmid.lookup("pfet_01v8_lvt", PAIR_L, PAIR_GMID)
-    return half_tt / point["id_w"], point
+def point(device, width, length, current, process, temp):
+    """gm/ID, VGS and gm/gds of a device at a drain current, by table."""
+    table = gmid.load(device, process, temp)
+    grid = np.unique(table[:, 0])
+    nearest = grid[np.argmin(abs(grid - length))]
+    rows = table[table[:, 0] == nearest]
+    falling = rows[rows[:, 3].argmax():]
+    order = falling[:, 2].argsort()
+    density = current / width
+    return [float(np.interp(density, falling[order, 2], falling[order, column]))
+            for column in (3, 1, 4)]
 
 
 def main():
-    width, point = pair_width()
-    width = round(width)
-    half_tt = TAIL_RATIO * IBIAS_TT / 2
-    half_ss = TAIL_RATIO * IBIAS_SS125 / 2
-    print(f"input pair pfet_01v8_lvt  W = {width} um  L = {PAIR_L} um")
-    print(f"tt     : id = {half_tt * 1e6:.2f} uA  gm = {PAIR_GMID * half_tt * 1e6:.1f} uS  vsg = {point['vgs']:.3f} V")
-    # gm/ID at ss 125 C for the same width and the lower current
-    density = half_ss / width
-    table = gmid.load("pfet_01v8_lvt", "ss", 125)
-    rows = table[table[:, 0] == PAIR_L]
-    peak = rows[:, 3].argmax()
-    falling = rows[peak:]
-    order = falling[:, 2].argsort()
-    gm_id_ss = float(__import__("numpy").interp(density, falling[order, 2], falling[order, 3]))
-    gm_ss = gm_id_ss * half_ss
-    print(f"ss 125C: id = {half_ss * 1e6:.2f} uA  gm/ID = {gm_id_ss:.1f}  gm = {gm_ss * 1e6:.1f} uS  target {GM_SS125 * 1e6:.0f} uS")
-    for name, device, length, gm_id, current in (
-            ("fold sink", "nfet_01v8", 2.0, 10.0, 6e-6),
-            ("top source", "pfet_01v8", 2.0, 10.0, 2e-6),
-            ("n cascode", "nfet_01v8", 1.0, 15.0, 2e-6),
-            ("p cascode", "pfet_01v8", 1.0, 15.0, 2e-6)):
-        op = gmid.lookup(device, length, gm_id)
-        print(f"{name:10s} {device:10s} W = {current / op['id_w']:6.1f} um  L = {length} um  vgs = {op['vgs']:.3f} V  gm/gds = {op['gm_gds']:.0f}")
+    for label, process, temp, ibias in (("tt, 25 C", "tt", 25, IBIAS_TT),
+                                        ("ss, 125 C", "ss", 125, IBIAS_SS125)):
+        print(f"{label}: ibias = {ibias * 1e6:.2f} uA")
+        for name, device, width, length, ratio in DEVICES:
+            current = ratio * ibias
+            gm_id, vgs, gain = point(device, width, length, current, process, temp)
+            print(f"  {name:10s} {device:14s} W = {width:5.1f} L = {length:3.1f}  "
+                  f"id = {current * 1e6:5.2f} uA  gm/ID = {gm_id:5.1f}  vgs = {vgs:.3f} V  gm/gds = {gain:5.0f}")
+        pair_gm = point("pfet_01v8_lvt", 42.0, 1.0, TAIL_RATIO / 2 * ibias, process, temp)[0] * TAIL_RATIO / 2 * ibias
+        print(f"  OTA gm = {pair_gm * 1e6:.1f} uS" + (f" (target {GM_SS125 * 1e6:.0f} uS)" if process == "ss" else ""))
 
 
 if __name__ == "__main__":
