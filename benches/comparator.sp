@@ -3,7 +3,7 @@
 * comparator.sp    StrongARM comparator offset, delay and kickback
 * ---------------------------------------------------------------------------
 
-.param vcm     = 0.9
+.param vcm     = {vdd/2}
 .param rsource = 50k
 .param csource = 0.3p
 .param vid     = 0

@@ -13,7 +13,7 @@ XCI   CLK   VSS VSS VDD VDD clock  sky130_fd_sc_hd__buf_1
 * Each RC ramp is read by a long-channel inverter, so the crossover current
 * on the slow ramp stays near a microampere.
 XD1   clock VSS VSS VDD VDD gapn   sky130_fd_sc_hd__inv_1
-XRG   gapn  gapr VSS sky130_fd_pr__res_high_po w=0.35 l=34                 $ about 30 kohm
+XRG   gapn  gapr VSS sky130_fd_pr__res_high_po w=0.35 l=34                  $ about 30 kohm
 XCG   gapr  VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                         $ 100 fF, with the reader's gate near 0.2 pF
 XGN   gapw  gapr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGP   gapw  gapr VDD VDD sky130_fd_pr__pfet_01v8 w=3    l=4 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ threshold near VDD/2, equal rise and fall delay
@@ -30,15 +30,16 @@ XS3   sdw   VSS VSS VDD VDD sdb    sky130_fd_sc_hd__inv_1
 XS4   sdb   VSS VSS VDD VDD sd     sky130_fd_sc_hd__inv_1
 
 * ph1 and comparator clock, 3 ns apart
+* RC delays with long-channel readers, as above. The kit delay cells were
+* avoided because each leaks 0.64 uA at ss and 125 C.
 XP1   clock gap  VSS VSS VDD VDD p1n  sky130_fd_sc_hd__nand2_1
 XP2   p1n   VSS VSS VDD VDD p1     sky130_fd_sc_hd__inv_1
-XP3   p1    VSS VSS VDD VDD p1d1   sky130_fd_sc_hd__dlygate4sd3_1
-XP4   p1d1  VSS VSS VDD VDD p1d2   sky130_fd_sc_hd__dlygate4sd3_1
-XP5   p1d2  VSS VSS VDD VDD p1d3   sky130_fd_sc_hd__dlygate4sd3_1
-XP6   p1d3  VSS VSS VDD VDD p1d4   sky130_fd_sc_hd__dlygate4sd3_1
-XP7   p1d4  VSS VSS VDD VDD p1d5   sky130_fd_sc_hd__dlygate4sd3_1
-XP8   p1d5  VSS VSS VDD VDD p1d6   sky130_fd_sc_hd__dlygate4sd3_1
-XP9   p1d6  VSS VSS VDD VDD p1d    sky130_fd_sc_hd__dlygate4sd3_1
+XP3   p1    VSS VSS VDD VDD p1dn   sky130_fd_sc_hd__inv_1
+XRP   p1dn  p1dr VSS sky130_fd_pr__res_high_po w=0.35 l=15                  $ about 14 kohm
+XCP   p1dr  VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                         $ 100 fF
+XPN   p1dw  p1dr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPP   p1dw  p1dr VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=1 ad=0.365 as=0.365 pd=3.2  ps=3.2
+XP4   p1dw  VSS VSS VDD VDD p1d    sky130_fd_sc_hd__buf_1
 XC1   p1    p1d  VSS VSS VDD VDD ph1c sky130_fd_sc_hd__and2_2
 
 * ph1s, falls with the delayed ph1
@@ -49,9 +50,12 @@ XQ2   qn    VSS VSS VDD VDD q      sky130_fd_sc_hd__inv_1
 XR1   clock gap  q    VSS VSS VDD VDD p2 sky130_fd_sc_hd__nor3_1
 
 * ph2d, 1 ns behind ph2 so right plates open first
-XR2   p2    VSS VSS VDD VDD p2d1   sky130_fd_sc_hd__dlygate4sd3_1
-XR3   p2d1  VSS VSS VDD VDD p2d2   sky130_fd_sc_hd__dlygate4sd3_1
-XR4   p2d2  VSS VSS VDD VDD p2d    sky130_fd_sc_hd__dlygate4sd3_1
+XR2   p2    VSS VSS VDD VDD p2dn0  sky130_fd_sc_hd__inv_1
+XRD   p2dn0 p2dr VSS sky130_fd_pr__res_high_po w=0.35 l=8                   $ about 7 kohm
+XCD   p2dr  VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                         $ 50 fF
+XDN   p2dw  p2dr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDP   p2dw  p2dr VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=1 ad=0.365 as=0.365 pd=3.2  ps=3.2
+XR3   p2dw  VSS VSS VDD VDD p2d    sky130_fd_sc_hd__buf_1
 
 * output drivers
 XO1   p1n   VSS VSS VDD VDD ph1    sky130_fd_sc_hd__inv_4
@@ -73,5 +77,7 @@ CW4   p1    VSS  3f
 CW5   p2    VSS  3f
 CW6   gapr  VSS  2f
 CW7   sdr   VSS  2f
+CW8   p1dr  VSS  2f
+CW9   p2dr  VSS  2f
 
 .ends wetherm_phases
