@@ -62,6 +62,36 @@ Four times the mirror gate area moved the op-amp's second pole near the unity-ga
 
 A planted fault that left one end of the Miller capacitor on a net of its own made the operating point singular, and the pseudo-transient settled on a wrong state instead of showing the lost compensation. The planted fault returns the capacitor to VSS, so the phase margin itself fails.
 
+1.12 Unselected alpha bank slowed the first integrator
+------------------------------------------------------
+
+The unselected alpha bank was first held with its positive half on VBE_L, so Q_L's emitter impedance of about 25 kOhm sat in series with 650 fF inside OTA1's feedback network, and summing-node kicks reached VBE_L. The bs = 1 step at -40 C took 407 ns at tt. Both halves of the unselected bank are now held on VBE_R, which is also the positive half's ph1 level, and that step takes 162 ns.
+
+1.13 Folding nodes left their range while slewing
+-------------------------------------------------
+
+With the folding sinks at 4 ibias and the tail at 6 ibias, a large step steered the whole tail into one folding node, which rose to 1.27 V and cut off its cascode. The top sources are now 3 ibias and the sinks 6 ibias, so one sink can take the whole tail.
+
+1.14 OTA gain short of 70 dB
+----------------------------
+
+The PMOS cascode bias left 0.2 V across the cascode and 0.6 V across the top source, so the cascode sat near triode and the gain was 64.4 dB at ss, 1.62 V, 125 C. A shorter triode device in the cascode bias (l = 4 um), longer sinks, cascodes and NMOS mirrors, and wider PMOS mirrors bring the gain to 71.4 to 74.2 dB over the corners and temperature ends, in open-loop scratch runs with an ideal common-mode servo.
+
+1.15 Standard-Vt transmission gates too weak at the slow corner
+---------------------------------------------------------------
+
+Standard-Vt transmission gates do not pass 0.84 V at ss, 1.62 V, -40 C. The integrator reset left 95 mV on x1, and C_s2 sampled late. The transmission gates now use lvt devices, and the reset gates are lvt with l = 0.5 um. Their leakage follows x1, which averages to zero.
+
+1.16 Settling read against an injected value
+--------------------------------------------
+
+ph2_b and the CMFB switches move a gate delay before ph2 falls, so x1 at ph2's own falling edge already carried switch charge. The int1 bench now takes the end of ph2 at the clock edge that ends it.
+
+1.17 Phase generator clock net merged with the CLK port
+-------------------------------------------------------
+
+The internal clk net of wetherm_phases was the same node as its CLK port, because SPICE names ignore case. At the slow corner no phase toggled, so every slow-corner bench failed. The internal net was renamed.
+
 2 Open points
 =============
 
