@@ -92,6 +92,26 @@ ph2_b and the CMFB switches move a gate delay before ph2 falls, so x1 at ph2's o
 
 The internal clk net of wetherm_phases was the same node as its CLK port, because SPICE names ignore case. At the slow corner no phase toggled, so every slow-corner bench failed. The internal net was renamed.
 
+1.18 Comparator hysteresis from the SR latch load
+-------------------------------------------------
+
+The NAND inputs loaded xp and xn by an amount that depended on the decision being held, which gave 3.8 mV of hysteresis with no mismatch. A buf_1 on each latch node, which every reset returns to the same state, brought it to 25 uV.
+
+1.19 Comparator too fast to resolve its offset
+----------------------------------------------
+
+With a strong tail (w = 4 um, l = 0.15 um) the input pair integrated for well under a nanosecond, so the preamplifier gain was low and latch mismatch dominated (sigma 4.8 mV with the lvt 8/1 pair), and 1 mV decisions changed with the simulation step. A weak tail (1/0.5), a core nfet_01v8 16/1 input pair, whose mismatch coefficient is lower than the lvt device's, and 2/0.3 latch devices bring sigma to 0.9 mV, and the trip point no longer depends on the step.
+
+1.20 Kit delay cells leak at ss and 125 C
+-----------------------------------------
+
+Each sky130_fd_sc_hd__dlygate4sd3_1 drew 0.64 uA of static current at ss, 1.62 V, 125 C, and ten of them took the phase generator to 8.3 uA. The ph1c and ph2d delays now use small RC stages read by inverters with 1 um channels.
+
+1.21 Crossover current on slow RC ramps
+---------------------------------------
+
+inv_1 gates reading the 16 ns and 80 ns RC ramps drew most of the phase generator's current. Each ramp is now read by a long-channel inverter (0.42/4 NMOS, 3/4 PMOS, threshold near VDD/2), and smaller capacitors with larger res_high_po resistors cut the charging current. The generator draws 2.13 uA at tt against 3.78 uA for the first cut in the same bench.
+
 2 Open points
 =============
 
