@@ -202,11 +202,12 @@ def figures(time, waves, count_time, count_bits, vdd, alpha):
     if not len(release):
         raise BenchError("int_rst never fell before done")
 
-    # clocks of the conversion: the ph1 edge after release reads the first decision
+    # clocks of the conversion: int_rst falls just after the ph1 edge that
+    # starts the first one, and the next edge reads its decision
     edges = crossings(time, waves["ph1"], half, rising=True)
-    edges = edges[edges > release[-1]]
-    if len(edges) < LENGTH + 1:
-        raise BenchError(f"only {len(edges)} ph1 edges after int_rst fell")
+    edges = edges[np.searchsorted(edges, release[-1]) - 1:]
+    if len(edges) < LENGTH + 1 or edges[0] > release[-1]:
+        raise BenchError(f"only {len(edges)} ph1 edges from the release of int_rst")
     edges = edges[:LENGTH + 1]
     clock_starts, read_edges = edges[:-1], edges[1:]
     bits = decisions(time, waves["bs"], read_edges, half)
