@@ -115,7 +115,13 @@ inv_1 gates reading the 16 ns and 80 ns RC ramps drew most of the phase generato
 2 Open points
 =============
 
-The first cuts have the following open points, each also listed in signoff/pending.
+The open points below come from the sign-off run named in the README, and each is also listed in signoff/pending.
 
-- ph1c follows ph1 by about 0.5 ns at tt, against the 3 ns of the timing plan, so the controller's 2 ns hold margin on bs is not met yet. ph1 rises 18 ns after CLK rather than 10 ns. Both come from benches/phases.sp at tt.
-- The phase generator draws 4.4 uA at tt, mostly crossover current in the inverters that read the slow RC ramps.
+- The supply current rises with temperature, from 58 uA at -40 C to 77 uA at 25 C and 104 uA at 125 C at tt. The source has not been traced.
+- The comparator input v moves by 13 to 36 mV between the end of ph2 and the decision. The plan has v untouched there.
+- The circuit bench took 7 to 10 minutes a run against the 3 CPU minutes of the plan.
+
+3 Planted faults
+================
+
+The bias fault (tests/faults/bias_miller_open.patch) returns the Miller capacitor of the bias op-amp to VSS. It was applied once to a copy of the project outside CI, where bias_loop gave a phase margin of -22.5, -23.3 and -19.2 degrees at tt, slow and fast with I_B unchanged at 1.017 uA at tt. The sign-off run catches it on bias_phase_margin.

@@ -20,22 +20,22 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - First-integrator settling reaches about 600 ns at the slow corner with a 30 uS OTA
      - high
      - Cu = 50 fF; OTA1 sized for at least 45 uS at ss, 1.62 V, 125 C (the OTA's first cut is sized to 47.8 uS there by its sizing script)
-     - int1_settling at every corner; pending, the int1 bench is not built
+     - int1_settling at every corner; met, worst 347 ns at slow (the CI run on a clean clone of commit ef1b7dd); the slow corner's 125 C step is the crossing ss, 1.62 V, 125 C with res and cap high (301.8 ns in the int1 bench at slow)
    * - R2
      - VBE sampled from Q_L cannot recover within ph2
      - high
      - VBE taken from Q_R at 7 I_B; alpha = 13
-     - int1_settling, bs = 1 step at -40 C; pending
+     - int1_settling, bs = 1 step at -40 C; met (part of the 347 ns worst at slow, the CI run on a clean clone of commit ef1b7dd)
    * - R3
      - A straight C_ff makes the second-order loop unstable
      - high
      - C_ff cross-coupled, with a sign table for every path
-     - function_typical with the peaks of x1 and x2; pending, the modulator is not built
+     - function_typical and function_corners with the peaks of x1 and x2; met, worst 1.58 counts and x1 peaks from 0.28 to 0.54 V differential over nine runs (the CI run on a clean clone of commit ef1b7dd)
    * - R4
      - The comparator fires while C_s2 disturbs x1
      - medium
      - Comparator on ph1c, C_s2 and input plates on ph1s (wetherm_phases makes both)
-     - Change of v from the end of ph2 to the decision, in the circuit bench; pending
+     - Change of v from the end of ph2 to the decision, printed by the circuit bench as v_move_mv; 13 to 36 mV over nine runs (the CI run on a clean clone of commit ef1b7dd), open and listed as comparator_input_move
    * - R5
      - A DEM pointer stepped every clock aliases with the bitstream
      - medium
@@ -45,7 +45,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - Time-averaged emitter voltages bias the ideal count by sampling kicks
      - medium
      - ideal_error_counts reads VBE_L and VBE_R at each clock's sampling instants (wetherm.measure.ideal_count)
-     - tests/test_measure.py, a kick waveform of known shape within 0.05 count (passes); function_typical pending
+     - tests/test_measure.py, a kick waveform of known shape within 0.05 count (passes); function_typical met, 0.53 counts at tt (the CI run on a clean clone of commit ef1b7dd)
    * - R7
      - Steering at the cascode drains moves charge between the branches
      - medium
@@ -65,7 +65,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - The CPU budget left out faults and a 2-core machine
      - medium
      - Shorter runs; faults aimed at rows of few runs
-     - Bench durations recorded from a whole run; pending (bench_durations)
+     - Bench durations of every run recorded in doc/bench_durations.rst from the CI run on a clean clone of commit ef1b7dd
 
 2 Cases of the second reading
 =============================
@@ -96,3 +96,43 @@ The four cases below were found by reading the plan. Each held for the plan as w
      - The residue-corrected circuit-to-model difference, the only row tying model accuracy to the transistors, had no limit; a leakage of 0.5 count at 125 C would pass every row
      - At each corner the change of that difference from its 25 C value is held to 0.05 count (about 0.3 C), an error-budget term
      - Not built; listed as residue_row in signoff/pending
+
+3 Review of the first cuts
+==========================
+
+The first cuts of the bias core and front end were read and their benches rerun with the bias core alone from supply ramps. The table below gives each finding with its fix and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - F1
+     - The start-up latch took its state from a capacitor to VDD, so a 1 ms ramp left I_B at 0.5 nA and a brown-out never restarted it
+     - high
+     - A start-up with no stored state that compares a copy of the core current with an always-on pull-up and injects only while the core is off
+     - bias_start with a 1 us ramp, 10 ms ramps at -40 and 125 C and a brown-out; met, worst 5.0 us at slow (the CI run on a clean clone of commit ef1b7dd); injection into the running core 0.17 ppm of I_B at tt and 28 ppm at fast, printed by bias_loop
+   * - F2
+     - The dem bench switched the start-up off with .ic, so two fast samples measured a dead core
+     - high
+     - The core comes up through its own start-up in the operating point, and I_B is printed beside the ratio
+     - dem_ratio at every corner over 40 seeds; met on the schematic, worst 0.066% at slow (the CI run on a clean clone of commit ef1b7dd)
+   * - F3
+     - Trapezoidal ringing and a window starting inside a DEM state biased the charge integral
+     - medium
+     - Gear integration and windows on the DEM state edges
+     - dem_ratio; halving the step at slow without mismatch moved the figure from 0.02674% to 0.02508%, 0.0017 points
+   * - F4
+     - Finite output impedance of the 7 I_B branch left 0.047% of systematic residue at slow
+     - medium
+     - Mirrors w = 4 um, l = 8 um with 0.45 V across them, w = 2 um cascodes
+     - dem_ratio at slow; 0.027% without mismatch and 0.066% worst over 40 seeds (the CI run on a clean clone of commit ef1b7dd)
+   * - F5
+     - The comparator had never been simulated, and ph1c followed ph1 by 0.5 ns
+     - medium
+     - Comparator bench, comparator repaired for offset and hysteresis, ph1c 3 ns after ph1 from an RC delay
+     - comparator_offset, worst 1.40 mV over 20 seeds at tt (the CI run on a clean clone of commit ef1b7dd); phases bench ph1c delay 2.2 to 5.0 ns over the corners; the circuit bench's controller count agrees with bs read before each ph1 edge in all nine runs
