@@ -284,11 +284,11 @@ def main():
     time, waves = read_table(data, PROBES)
     count_time, count_bits = read_table(counts, COUNT_BITS)
     values, bits = figures(time, waves, count_time, count_bits, vdd, alpha)
-    write_stream(folder / "bitstream.txt", bits)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     if values["pointer_errors"]:
         raise BenchError(f"the DEM pointer broke its rule on {values['pointer_errors']} clocks")
+    write_stream(folder / "bitstream.txt", bits)
 
 
 if __name__ == "__main__":
