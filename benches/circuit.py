@@ -19,14 +19,13 @@ from wetherm.measure import (MeasureError, average, crossings, decisions,  # noq
 
 LENGTH = 128
 WARMUP = 32
-CLOCK_NS = 1000.0
 RESET_RELEASE_US = 2.0
 
 # Nets written by ngspice, in this order after time
+COUNT_BITS = [f"count{index}" for index in range(13)]
 PROBES = ["bs", "ph1", "xana.ph1c", "xana.ph2", "xana.vbe_l", "xana.vbe_r",
           "xana.xmod.x1p", "xana.xmod.x1n", "xana.xmod.x2p", "xana.xmod.x2n",
-          "int_rst", "done", "isup"] + [f"dem{index}" for index in range(8)]
-COUNT_BITS = [f"count{index}" for index in range(13)]
+          "int_rst", "done", "isup"] + [f"dem{index}" for index in range(8)] + COUNT_BITS
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -91,7 +90,6 @@ def deck(folder, vdd, warmup):
     binary = controller(folder, warmup)
     stop_us = RESET_RELEASE_US + warmup + LENGTH + 4
     data = folder / "waves.txt"
-    counts = folder / "count.txt"
     dem = " ".join(f"d{index}" for index in range(7, -1, -1))
     count = " ".join(f"c{index}" for index in range(12, -1, -1))
     text = f"""wetherm whole-circuit conversion
@@ -153,19 +151,18 @@ CWB   bs      0 5f
 * XSPICE drops trtol to 1 once a bridge is present, which triples the time
 * points; the analog side keeps the default truncation tolerance.
 set xtrtol=7
-save {" ".join(f"v({name})" for name in PROBES if name != "isup")} i(vsup) {" ".join(f"v({name})" for name in COUNT_BITS)}
+save {" ".join(f"v({name})" for name in PROBES if name != "isup")} i(vsup)
 tran 20n {stop_us}u 0 20n uic
 let isup = -i(vsup)
 set wr_singlescale
 set wr_vecnames
 wrdata {data} {" ".join(f"v({name})" if name != "isup" else name for name in PROBES)}
-wrdata {counts} {" ".join(f"v({name})" for name in COUNT_BITS)}
 .endc
 .end
 """
     path = folder / "circuit.sp"
     path.write_text(text)
-    return path, data, counts
+    return path, data
 
 
 # ---------------------------------------------------------------------------
@@ -181,18 +178,18 @@ def read_table(path, names):
     return table[:, 0], {name: table[:, index + 1] for index, name in enumerate(names)}
 
 
-def controller_count(time, bits, vdd):
+def controller_count(waves, vdd):
     """The 13-bit count that the controller holds at the end of the run."""
     value = 0
     for index, name in enumerate(COUNT_BITS):
-        level = bits[name][-1]
+        level = waves[name][-1]
         if 0.1 * vdd < level < 0.9 * vdd:
             raise BenchError(f"controller output {name} is at {level:.3f} V, neither 0 nor 1")
         value |= int(level > vdd / 2) << index
     return value
 
 
-def figures(time, waves, count_time, count_bits, vdd, alpha):
+def figures(time, waves, vdd, alpha):
     half = vdd / 2
     done = crossings(time, waves["done"], half, rising=True)
     if not len(done):
@@ -212,7 +209,7 @@ def figures(time, waves, count_time, count_bits, vdd, alpha):
     clock_starts, read_edges = edges[:-1], edges[1:]
     bits = decisions(time, waves["bs"], read_edges, half)
 
-    counted = controller_count(count_time, count_bits, vdd)
+    counted = controller_count(waves, vdd)
     if counted != int(bits.sum()):
         raise BenchError(f"controller count {counted} differs from the {int(bits.sum())} ones read on bs")
 
@@ -273,7 +270,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     alpha = drawn_alpha((ROOT / "circuits/wetherm_modulator.sp").read_text())
 
-    path, data, counts = deck(folder, vdd, WARMUP)
+    path, data = deck(folder, vdd, WARMUP)
     log = folder / "ngspice.log"
     with log.open("w") as output:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
@@ -282,8 +279,7 @@ def main():
         raise BenchError(f"ngspice failed (exit {result.returncode}); see {log}")
 
     time, waves = read_table(data, PROBES)
-    count_time, count_bits = read_table(counts, COUNT_BITS)
-    values, bits = figures(time, waves, count_time, count_bits, vdd, alpha)
+    values, bits = figures(time, waves, vdd, alpha)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     if values["pointer_errors"]:
