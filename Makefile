@@ -35,7 +35,7 @@ signoff:
 
 # Python packages that the scripts and tests import
 packages:
-	$(PYTHON) -m pip install --quiet numpy scipy pytest
+	$(PYTHON) -m pip install --quiet numpy scipy pytest gdstk
 
 # one 128-clock conversion of the whole circuit at tt, 1.8 V and 25 C
 # signoff sim exits non-zero while the agreement row waits for the model, so
