@@ -162,39 +162,4 @@ XQR   VSS   VSS   vbe_r sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 XCPC  pcas  VDD   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads, dropped once the block is drawn
-* ---------------------------------------------------------------------------
-
-CWM0  m0    VSS   2f
-CWL0  gl0   VSS   2f
-CWR0  gr0   VSS   2f
-CWM1  m1    VSS   2f
-CWL1  gl1   VSS   2f
-CWR1  gr1   VSS   2f
-CWM2  m2    VSS   2f
-CWL2  gl2   VSS   2f
-CWR2  gr2   VSS   2f
-CWM3  m3    VSS   2f
-CWL3  gl3   VSS   2f
-CWR3  gr3   VSS   2f
-CWM4  m4    VSS   2f
-CWL4  gl4   VSS   2f
-CWR4  gr4   VSS   2f
-CWM5  m5    VSS   2f
-CWL5  gl5   VSS   2f
-CWR5  gr5   VSS   2f
-CWM6  m6    VSS   2f
-CWL6  gl6   VSS   2f
-CWR6  gr6   VSS   2f
-CWM7  m7    VSS   2f
-CWL7  gl7   VSS   2f
-CWR7  gr7   VSS   2f
-CWSL  src_l VSS   10f
-CWSR  src_r VSS   10f
-CWEL  vbe_l VSS   5f
-CWER  vbe_r VSS   5f
-CWPB  pbias VSS   20f
-CWPC  pcas  VSS   20f
-
 .ends wetherm_frontend
