@@ -58,6 +58,7 @@ CASC_W    = 2.0
 CASC_L    = 0.5
 TRACK     = 0.32       # channel track width
 TRACK_GAP = 0.5        # wide gap keeps m-to-m coupling low
+WIRE      = 0.2        # m wires between their pads
 
 CONTACT   = 0.17
 ROW       = 0.305      # gate edge to diffusion end across one contact
@@ -239,11 +240,11 @@ for unit in range(8):
     x_riser = column_x(unit + 1) + 3.415
     rect(LI, x_a - 0.085, y - 0.135, x_a + 0.085, Y_A0 + 0.145)
     rect(LI, x_b - 0.085, Y_B1 - 0.145, x_b + 0.085, y + 0.135)
-    square(MCON, x_a, y, CONTACT)
-    square(MCON, x_b, y, CONTACT)
-    rect(MET1, min(x_a, x_b) - 0.16, y - TRACK / 2, max(x_a, x_b, x_riser) + 0.16, y + TRACK / 2)
+    mcon(x_a, y)
+    mcon(x_b, y)
+    rect(MET1, min(x_a, x_b), y - WIRE / 2, max(x_a, x_b, x_riser), y + WIRE / 2)
     via1(x_riser, y)
-    rect(MET2, x_riser - 0.16, y, x_riser + 0.16, Y_C0 + 0.15)
+    rect(MET2, x_riser - WIRE / 2, y, x_riser + WIRE / 2, Y_C0 + 0.15)
 
 # ---------------------------------------------------------------------------
 # Cascodes and gate steering, one slice per unit
