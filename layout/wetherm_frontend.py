@@ -39,7 +39,6 @@ NSDM  = (93, 44)
 PSDM  = (94, 20)
 NPC   = (95, 20)
 LVTN  = (125, 44)
-BOUND = (235, 4)
 
 TEXT = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
@@ -62,7 +61,6 @@ WIRE      = 0.2        # m wires between their pads
 
 CONTACT   = 0.17
 ROW       = 0.305      # gate edge to diffusion end across one contact
-BETWEEN   = 0.32       # gate to gate across one contact
 
 cell = gdstk.Cell("wetherm_frontend")
 
@@ -257,7 +255,7 @@ def cascodes(x_mid):
         contacts_y(x, Y_C0 + 0.06, Y_C1 - 0.06)
         rect(LI, x - 0.085, Y_C0 + 0.065 - 0.08, x + 0.085, Y_C1 - 0.065 + 0.08)
     for x in (x_mid - 0.41, x_mid + 0.41):
-        rect(POLY, x - 0.25, Y_C0 - 0.15, x + 0.25, Y_PAD + 0.165)
+        rect(POLY, x - CASC_L / 2, Y_C0 - 0.15, x + CASC_L / 2, Y_PAD + 0.165)
         square(LICON, x, Y_PAD, CONTACT)
     rect(NPC, x_mid - 0.595, Y_PAD - 0.185, x_mid + 0.595, Y_PAD + 0.185)
 
