@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all packages tables fit cases rtl test signoff conversion clean
+.PHONY: all packages tables fit cases rtl test signoff conversion crossings warmup clean
 
 all: tables rtl
 
@@ -44,6 +44,18 @@ packages:
 conversion: packages
 	-signoff sim signoff/wetherm.toml circuit --corner tt --at temp=25 -j 1 --out build/conversion
 	$(PYTHON) -m wetherm --expect 25 build/conversion/spec/circuit/*/bitstream.txt
+
+# each block's shortest bench at the crossings, tabled in doc/crossings.rst;
+# RUN names the run in the table
+RUN ?= $(shell git rev-parse --short HEAD)
+crossings: packages rtl
+	$(PYTHON) scripts/crossings.py "$(RUN)" --jobs 4
+
+# first conversion after a 10 ms supply ramp against the settled second one,
+# at tt, 1.8 V and 25 C (about 20 minutes)
+warmup: packages rtl
+	signoff sim signoff/wetherm.toml warmup --corner tt --at temp=25 -j 1 --out build/warmup
+	$(PYTHON) scripts/warmup_check.py build/warmup/spec/warmup/*/command.log
 
 clean:
 	rm -rf build

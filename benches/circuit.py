@@ -83,13 +83,19 @@ def controller(folder, warmup):
     return binary
 
 
-def deck(folder, vdd, warmup):
+def deck(folder, vdd, warmup, ramp_us=1.0, clock_us=0.5, release_us=RESET_RELEASE_US,
+         stop_us=None, analysis=None, initial="", saves="", name="circuit"):
+    """The whole-circuit deck: supply ramp, clock start, reset release and analysis."""
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     modulator = (ROOT / "circuits/wetherm_modulator.sp").read_text()
     analog = (ROOT / "circuits/wetherm_analog.sp").read_text()
     binary = controller(folder, warmup)
-    stop_us = RESET_RELEASE_US + warmup + LENGTH + 4
-    data = folder / "waves.txt"
+    if stop_us is None:
+        stop_us = release_us + warmup + LENGTH + 4
+    if analysis is None:
+        analysis = f"tran 20n {stop_us}u 0 20n uic"
+    data = folder / f"{name}_waves.txt" if name != "circuit" else folder / "waves.txt"
+    supply = f"pwl(0 0 {ramp_us}u {vdd})" if ramp_us else f"dc {vdd}"
     dem = " ".join(f"d{index}" for index in range(7, -1, -1))
     count = " ".join(f"c{index}" for index in range(12, -1, -1))
     text = f"""wetherm whole-circuit conversion
@@ -101,13 +107,13 @@ def deck(folder, vdd, warmup):
 .option method=gear
 
 * supplies, analog top alone on VDD
-VSUP  vsup   0      pwl(0 0 1u {vdd})
+VSUP  vsup   0      {supply}
 RSUP  vsup   VDD    10
-VDIG  vdig   0      pwl(0 0 1u {vdd})
+VDIG  vdig   0      {supply}
 CDEC  VDD    0      100p
 
 * clock, 1 MHz behind a kit buffer
-VCK   ckin   0      pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+VCK   ckin   0      pulse(0 {vdd} {clock_us}u 2n 2n 498n 1u)
 RCK   ckin   ckr    1k
 XCKB  ckr    0 0 vdig vdig CLK sky130_fd_sc_hd__buf_2
 
@@ -115,7 +121,7 @@ XCKB  ckr    0 0 vdig vdig CLK sky130_fd_sc_hd__buf_2
 XANA  VDD 0 CLK dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 int_rst ph1 bs wetherm_analog
 
 * controller through d_cosim, reset released after the supply ramp
-VRST  rst    0      pwl(0 0 {RESET_RELEASE_US}u 0 {RESET_RELEASE_US + 0.002}u {vdd})
+VRST  rst    0      pwl(0 0 {release_us}u 0 {release_us + 0.002}u {vdd})
 .model to_digital adc_bridge in_low={0.4 * vdd} in_high={0.6 * vdd} rise_delay=100p fall_delay=100p
 .model to_analog  dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 .model control    d_cosim simulation="ivlng" sim_args=["{binary}"]
@@ -146,13 +152,14 @@ CW6   dem6    0 10f
 CW7   dem7    0 10f
 CWR   int_rst 0 10f
 CWB   bs      0 5f
+{initial}
 
 .control
 * XSPICE drops trtol to 1 once a bridge is present, which triples the time
 * points; the analog side keeps the default truncation tolerance.
 set xtrtol=7
-save {" ".join(f"v({name})" for name in PROBES if name != "isup")} i(vsup)
-tran 20n {stop_us}u 0 20n uic
+save {" ".join(f"v({name})" for name in PROBES if name != "isup")} i(vsup) {saves}
+{analysis}
 let isup = -i(vsup)
 set wr_singlescale
 set wr_vecnames
@@ -160,7 +167,7 @@ wrdata {data} {" ".join(f"v({name})" if name != "isup" else name for name in PRO
 .endc
 .end
 """
-    path = folder / "circuit.sp"
+    path = folder / f"{name}.sp"
     path.write_text(text)
     return path, data
 
@@ -178,24 +185,24 @@ def read_table(path, names):
     return table[:, 0], {name: table[:, index + 1] for index, name in enumerate(names)}
 
 
-def controller_count(waves, vdd):
-    """The 13-bit count that the controller holds at the end of the run."""
+def controller_count(time, waves, vdd, at):
+    """The 13-bit count that the controller holds at a given instant."""
     value = 0
     for index, name in enumerate(COUNT_BITS):
-        level = waves[name][-1]
+        level = float(sample_at(time, waves[name], np.array([at]))[0])
         if 0.1 * vdd < level < 0.9 * vdd:
             raise BenchError(f"controller output {name} is at {level:.3f} V, neither 0 nor 1")
         value |= int(level > vdd / 2) << index
     return value
 
 
-def figures(time, waves, vdd, alpha):
+def figures(time, waves, vdd, alpha, conversion=0):
     half = vdd / 2
     done = crossings(time, waves["done"], half, rising=True)
-    if not len(done):
-        raise BenchError("the controller never asserted done")
+    if len(done) <= conversion:
+        raise BenchError(f"the controller asserted done {len(done)} times, conversion {conversion} is missing")
     release = crossings(time, waves["int_rst"], half, rising=False)
-    release = release[release < done[0]]
+    release = release[release < done[conversion]]
     if not len(release):
         raise BenchError("int_rst never fell before done")
 
@@ -209,7 +216,7 @@ def figures(time, waves, vdd, alpha):
     clock_starts, read_edges = edges[:-1], edges[1:]
     bits = decisions(time, waves["bs"], read_edges, half)
 
-    counted = controller_count(waves, vdd)
+    counted = controller_count(time, waves, vdd, done[conversion] + 0.3e-6)
     if counted != int(bits.sum()):
         raise BenchError(f"controller count {counted} differs from the {int(bits.sum())} ones read on bs")
 

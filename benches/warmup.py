@@ -1,0 +1,110 @@
+# ---------------------------------------------------------------------------
+# warmup.py    first conversion after a 10 ms supply ramp
+# ---------------------------------------------------------------------------
+"""First conversion from a slow supply ramp against a settled one.
+
+The supply ramps from 0 V over 10 ms with the controller in reset and the
+clock stopped. That run keeps only its last node voltages, and a second run
+starts from them: the clock starts, reset is released 2 us after the end of
+the ramp, and start stays high, so two conversions follow back to back. The
+first runs right after the warm-up clocks; the second starts from a circuit
+that has been clocked for a whole conversion.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from circuit import (LENGTH, PROBES, ROOT, WARMUP, BenchError, deck,  # noqa: E402
+                     drawn_alpha, figures, read_table)
+from wetherm.measure import MeasureError  # noqa: E402
+
+RAMP_US = 10000.0
+KEPT_US = 5.0
+RELEASE_US = 2.0
+CONVERSIONS = 2
+
+
+def simulate(folder, path):
+    log = folder / f"{path.stem}.log"
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|timestep too small", text, re.M | re.I):
+        raise BenchError(f"ngspice failed (exit {result.returncode}); see {log}")
+
+
+def last_voltages(path):
+    """Node voltages at the last point of an ASCII raw file."""
+    lines = path.read_text(errors="replace").splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    start = lines.index("Variables:") + 1
+    names = [line.split()[1] for line in lines[start:start + count]]
+    kinds = [line.split()[2] for line in lines[start:start + count]]
+    values = lines.index("Values:") + 1
+    numbers = " ".join(lines[values:]).split()
+    points = len(numbers) // (count + 1)
+    if points < 1:
+        raise BenchError(f"{path.name} holds no points")
+    last = numbers[(points - 1) * (count + 1) + 1:points * (count + 1)]
+    nodes = {}
+    for name, kind, value in zip(names, kinds, last):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage" and match and "#" not in name:
+            nodes[match.group(1)] = float(value)
+    return nodes
+
+
+def main():
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    alpha = drawn_alpha((ROOT / "circuits/wetherm_modulator.sp").read_text())
+
+    # ramp with the clock stopped and reset held
+    ramp_raw = folder / "ramp.raw"
+    stop = RAMP_US + KEPT_US
+    path, _ = deck(folder, vdd, WARMUP, ramp_us=RAMP_US, clock_us=2 * stop, release_us=2 * stop,
+                   stop_us=stop, name="ramp", saves="all",
+                   analysis=f"tran 1u {stop}u {RAMP_US}u 1u uic\nset filetype=ascii\nwrite {ramp_raw}")
+    simulate(folder, path)
+    state = last_voltages(ramp_raw)
+    initial = "\n".join(f".ic v({name})={value:.9g}" for name, value in sorted(state.items())
+                        if name.lower() not in ("vsup", "vdig", "ckin", "rst"))
+
+    # two conversions from the state at the end of the ramp
+    stop = RELEASE_US + WARMUP + CONVERSIONS * (LENGTH + 2) + 4
+    path, data = deck(folder, vdd, WARMUP, ramp_us=0, clock_us=0.5, release_us=RELEASE_US,
+                      stop_us=stop, name="conversions", initial=initial,
+                      analysis=f"tran 20n {stop}u 0 20n")
+    simulate(folder, path)
+
+    time, waves = read_table(data, PROBES)
+    first, _ = figures(time, waves, vdd, alpha, conversion=0)
+    second, _ = figures(time, waves, vdd, alpha, conversion=1)
+    print(f"ramp_ms = {RAMP_US / 1000:g}")
+    print(f"initial_nodes = {len(state)}")
+    for label, values in (("first", first), ("settled", second)):
+        for name in ("count", "ideal_count", "ideal_error_counts", "x1_residue_v", "pointer_errors"):
+            print(f"{label}_{name} = {values[name]:.6g}")
+    print(f"warmup_difference_counts = {abs(first['count'] - second['count']):.6g}")
+    residue = abs((first["count"] - first["ideal_count"]) - (second["count"] - second["ideal_count"]))
+    print(f"warmup_ideal_difference_counts = {residue:.6g}")
+    if first["pointer_errors"] or second["pointer_errors"]:
+        raise BenchError("the DEM pointer broke its rule")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        print(f"warmup: {error}", file=sys.stderr)
+        sys.exit(1)
