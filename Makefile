@@ -4,9 +4,9 @@
 
 PYTHON ?= python3
 
-.PHONY: all packages tables fit cases rtl test signoff conversion crossings warmup clean
+.PHONY: all packages tables fit cases rtl layout picture test signoff conversion crossings warmup clean
 
-all: tables rtl
+all: tables rtl layout
 
 # gm/ID tables at the corners the sizing scripts read
 tables:
@@ -26,11 +26,22 @@ rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/wetherm_ctrl_cosim.vvp rtl/wetherm_ctrl_cosim.sv rtl/wetherm_ctrl.sv
 
-test:
+# front end, drawn by its script; no GDS is committed
+layout:
+	mkdir -p build/layout
+	$(PYTHON) layout/wetherm_frontend.py build/layout/wetherm_frontend.gds
+
+# picture of the drawn front end, committed as doc/wetherm_frontend.png
+picture: layout
+	$$PYTHON_EXE scripts/plot_frontend.py
+
+test: layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/wetherm_frontend.toml
 	signoff run signoff/wetherm.toml
 
-signoff:
+signoff: layout
+	signoff run signoff/wetherm_frontend.toml
 	signoff run signoff/wetherm.toml
 
 # Python packages that the scripts and tests import
