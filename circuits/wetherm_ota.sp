@@ -17,8 +17,8 @@ XMNR  nq    vcn   VSS   VSS sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29  a
 
 * Input pair and tail
 XMT   tail  pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=24   l=2    ad=6.96  as=6.96  pd=48.58 ps=48.58 $ 6 x ibias, 11 uA at tt
-XM1   fa    inp   tail  VDD sky130_fd_pr__pfet_01v8_lvt w=42   l=1    ad=12.18 as=12.18 pd=84.58 ps=84.58 $ gm/ID 15
-XM2   fb    inn   tail  VDD sky130_fd_pr__pfet_01v8_lvt w=42   l=1    ad=12.18 as=12.18 pd=84.58 ps=84.58
+XM1   fa    inp   tail  VDD sky130_fd_pr__pfet_01v8_lvt w=168  l=1    ad=48.72 as=48.72 pd=336.6 ps=336.6 $ 168 um2 for offset, gm/ID 18
+XM2   fb    inn   tail  VDD sky130_fd_pr__pfet_01v8_lvt w=168  l=1    ad=48.72 as=48.72 pd=336.6 ps=336.6
 
 * Folding sinks and NMOS cascodes
 XMSA  fa    cmfb  VSS   VSS sky130_fd_pr__nfet_01v8     w=12   l=4    ad=3.48  as=3.48  pd=24.58 ps=24.58 $ 6 x ibias, gate from CMFB, long for output resistance

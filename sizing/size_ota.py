@@ -8,6 +8,8 @@
 The pair width is chosen for gm at ss, 125 C (int1 settling) and for area
 (offset); the script reads gm/ID for each device from the tables at the
 currents that ibias sets, so the drawn sizes can be checked against it.
+It also refers each matched pair's threshold mismatch to the input, with
+the kit's Pelgrom coefficients.
 """
 import sys
 from pathlib import Path
@@ -24,19 +26,30 @@ import gmid
 IBIAS_TT    = 2.0e-6            # from iota1, 2 I_B
 IBIAS_SS125 = IBIAS_TT * 0.82   # I_B at ss, 125 C, res high
 GM_SS125    = 45e-6             # design review R1
+OFFSET_SIGMA = 0.5e-3           # error budget, 3 sigma of 1.5 mV
 TAIL_RATIO  = 6                 # tail, 6 ibias
 TOP_RATIO   = 3                 # each top source, 3 ibias
 SINK_RATIO  = 6                 # each sink, carries the whole tail when the pair slews
 
 # name, device, W, L (um), current in units of ibias
 DEVICES = [
-    ("input pair", "pfet_01v8_lvt", 42.0, 1.0, TAIL_RATIO / 2),
+    ("input pair", "pfet_01v8_lvt", 168.0, 1.0, TAIL_RATIO / 2),
     ("tail",       "pfet_01v8_lvt", 24.0, 2.0, TAIL_RATIO),
     ("fold sink",  "nfet_01v8",     12.0, 4.0, SINK_RATIO),
     ("n cascode",  "nfet_01v8",      8.0, 2.0, SINK_RATIO - TAIL_RATIO / 2),
     ("top source", "pfet_01v8_lvt", 12.0, 2.0, TOP_RATIO),
     ("p cascode",  "pfet_01v8_lvt", 16.0, 2.0, TOP_RATIO),
 ]
+
+# sigma(VT) of one device times sqrt(W L), in V um, from the kit's
+# mismatch parameters (sw_mm_vth0_*)
+PELGROM = {
+    "nfet_01v8":     3.356e-3,
+    "pfet_01v8_lvt": 10.89e-3,
+}
+
+# devices whose mismatch between the two halves reaches the input
+MATCHED = ("input pair", "fold sink", "top source")
 
 
 def point(device, width, length, current, process, temp):
@@ -56,13 +69,25 @@ def main():
     for label, process, temp, ibias in (("tt, 25 C", "tt", 25, IBIAS_TT),
                                         ("ss, 125 C", "ss", 125, IBIAS_SS125)):
         print(f"{label}: ibias = {ibias * 1e6:.2f} uA")
+        gm = {}
         for name, device, width, length, ratio in DEVICES:
             current = ratio * ibias
             gm_id, vgs, gain = point(device, width, length, current, process, temp)
+            gm[name] = gm_id * current
             print(f"  {name:10s} {device:14s} W = {width:5.1f} L = {length:3.1f}  "
                   f"id = {current * 1e6:5.2f} uA  gm/ID = {gm_id:5.1f}  vgs = {vgs:.3f} V  gm/gds = {gain:5.0f}")
-        pair_gm = point("pfet_01v8_lvt", 42.0, 1.0, TAIL_RATIO / 2 * ibias, process, temp)[0] * TAIL_RATIO / 2 * ibias
+        pair_gm = gm["input pair"]
         print(f"  OTA gm = {pair_gm * 1e6:.1f} uS" + (f" (target {GM_SS125 * 1e6:.0f} uS)" if process == "ss" else ""))
+
+        # input-referred offset, each half against the other
+        total = 0.0
+        for name, device, width, length, ratio in DEVICES:
+            if name not in MATCHED:
+                continue
+            sigma = np.sqrt(2) * PELGROM[device] / np.sqrt(width * length) * gm[name] / pair_gm
+            total += sigma ** 2
+            print(f"  offset from {name:10s} sigma = {sigma * 1e3:.2f} mV")
+        print(f"  offset sigma = {np.sqrt(total) * 1e3:.2f} mV (budget {OFFSET_SIGMA * 1e3:.1f} mV)")
 
 
 if __name__ == "__main__":
