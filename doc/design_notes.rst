@@ -112,6 +112,26 @@ Each sky130_fd_sc_hd__dlygate4sd3_1 drew 0.64 uA of static current at ss, 1.62 V
 
 inv_1 gates reading the 16 ns and 80 ns RC ramps drew most of the phase generator's current. Each ramp is now read by a long-channel inverter (0.42/4 NMOS, 3/4 PMOS, threshold near VDD/2), and smaller capacitors with larger res_high_po resistors cut the charging current. The generator draws 2.13 uA at tt against 3.78 uA for the first cut in the same bench.
 
+1.22 Front-end bus contact too close to the rail
+------------------------------------------------
+
+The first drawn front end placed the src_r bus contact 0.155 um from the li of the supply rail above the first row, and both Magic and KLayout flagged li.3. Both branch buses were moved up by 0.1 um, which leaves 0.255 um.
+
+1.23 Source-node capacitance from track coupling
+------------------------------------------------
+
+With 0.32 um channel tracks and risers, m0 extracted at 7.17 fF against the 8 fF allowed for a node that a DEM step moves. About 1.7 fF of it was coupling to the next m track and 1.6 fF to the pbias gate plate. The tracks were narrowed to 0.2 um with contact pads only at their ends, and the worst m node fell to 6.71 fF.
+
+1.24 Branch-charge ratio depends on the time step
+-------------------------------------------------
+
+In the front end's own bench, the ratio taken from branch charge moved between 0.048% and 0.083% as the state length and time step changed, while the settled-current ratio stayed at 0.0290% (slow, sample 5). The front end's own row therefore uses settled currents over whole DEM states. The sensor's dem_ratio keeps its locked definition from branch charge.
+
+1.25 A sign-off deck re-run by hand draws other mismatch
+--------------------------------------------------------
+
+A deck copied out of a sign-off run folder and run alone gave 0.0045% where the sign-off run gave 0.0290%, because signoff's ngspice start-up file sets ngbehavior=hsa and the mismatch draws follow it. Set SPICE_USERINIT_DIR to the run's spice folder before running such a deck again.
+
 2 Open points
 =============
 
