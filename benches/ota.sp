@@ -87,6 +87,9 @@ tran 1n 4u 0 2n
 * The modulator keeps the summing-node charge at the end of ph2, so each
 * figure is read there, after the CMFB refresh charge has been supplied.
 * Averaged over a whole clock, that charge would read as a 33 MOhm load.
+* The output common mode is still settling here. Without mismatch that
+* leaves the gain unchanged, but with mismatch the drift reaches the input
+* and reads the gain up to about 4 dB low, so gain is judged at nominal.
 
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
