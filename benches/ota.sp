@@ -89,7 +89,7 @@ tran 1n 4u 0 2n
 * Averaged over a whole clock, that charge would read as a 33 MOhm load.
 * The output common mode is still settling here. Without mismatch that
 * leaves the gain unchanged, but with mismatch the drift reaches the input
-* and reads the gain up to about 4 dB low, so gain is judged at nominal.
+* (3.6 dB low in one slow sample), so gain is judged at nominal only.
 
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
