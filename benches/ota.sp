@@ -73,7 +73,7 @@ CIN   inn   0     20f
 .nodeset v(pbias)={vdd-0.75} v(pcas)={vdd-0.95}
 .ic v(xota.cmfb)=0.7 v(outp)={vdd/2} v(outn)={vdd/2}
 
-* A 0.15 V output step moves the inputs by about 50 uV
+* A 0.15 V output step moves the inputs by 30 to 50 uV
 .option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7
 
 .control
