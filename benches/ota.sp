@@ -73,8 +73,9 @@ CIN   inn   0     20f
 .nodeset v(pbias)={vdd-0.75} v(pcas)={vdd-0.95}
 .ic v(xota.cmfb)=0.7 v(outp)={vdd/2} v(outn)={vdd/2}
 
-* A 0.15 V output step moves the inputs by 30 to 50 uV
-.option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7
+* A 0.15 V output step moves the inputs by 30 to 50 uV. Tighter tolerances
+* (reltol 1e-5 and 1e-6) gave the same figures within 0.01 dB and 0.1 uV.
+.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6
 
 .control
 save v(inp) v(inn) v(outp) v(outn)
