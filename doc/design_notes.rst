@@ -132,6 +132,27 @@ In the front end's own bench, the ratio taken from branch charge moved between 0
 
 A deck copied out of a sign-off run folder and run alone gave 0.0045% where the sign-off run gave 0.0290%, because signoff's ngspice start-up file sets ngbehavior=hsa and the mismatch draws follow it. Set SPICE_USERINIT_DIR to the run's spice folder before running such a deck again.
 
+1.26 OTA1 offset above the error budget
+---------------------------------------
+
+The threshold mismatch of pfet_01v8_lvt (10.9 mV um in the kit, against 3.4 mV um for nfet_01v8) gave OTA1 an input-referred offset sigma of 3.29 mV at tt over 20 seeds, where the error budget allows 0.5 mV, and the top sources contributed more than the 42 um2 input pair. Three attempts followed (`signoff sim signoff/wetherm.toml ota --samples 20` and int1 at slow):
+
+1. An 84/1 pair with the tail, top sources and their diode at l = 6 um gave sigma 2.06 mV at tt, but int1 settled in 401.8 ns at slow.
+2. The same with 7 ibias in the tail, 7 in the sinks and 3.5 in the top sources settled in 408.8 ns, so settling was not limited by gm.
+3. A 168/1 pair alone, kept, gives sigma 2.24 mV at tt (2.69 mV at slow, 1.90 mV at fast) and settles in 372 ns at slow.
+
+sizing/size_ota.py predicts 2.12 mV at tt from the kit's coefficients. Meeting 0.5 mV would need about 950 um2 per input device, about 2.6 pF of gate against C_i1 = 410 fF. The row stays unmet. At 0.17 C/mV after trim, its 3 sigma of about 7 mV is worth about 1.2 C of the 2.5 C allowed.
+
+1.27 Long PMOS bias devices slowed the first integrator
+-------------------------------------------------------
+
+Moving the tail, top sources and their diode to l = 6 um put about 900 um2 of gate on pb behind a 2 uA diode. Kicks on the tail node then recovered slowly, and int1 at slow rose from 347 to 402 ns. More tail current made it worse (409 ns). The pb devices stay at l = 2 um.
+
+1.28 Switched-capacitor CMFB loads the output over a whole clock
+----------------------------------------------------------------
+
+Each CMFB refresh capacitor moves about 30 fF of charge per clock, which averages to about 33 MOhm on each output. Averaged over whole clocks the OTA's gain read 65.3 dB at tt. Read at the end of ph2, after the OTA has supplied that charge, it reads 73.5 dB, which is the gain that the integrator's charge sees, so the OTA bench reads there.
+
 2 Open points
 =============
 
@@ -140,8 +161,12 @@ The open points below come from the sign-off run named in the README, and each i
 - The supply current rises with temperature, from 58 uA at -40 C to 77 uA at 25 C and 104 uA at 125 C at tt. The source has not been traced.
 - The comparator input v moves by 13 to 36 mV between the end of ph2 and the decision. The plan has v untouched there.
 - The circuit bench took 7 to 10 minutes a run against the 3 CPU minutes of the plan.
+- OTA1's offset misses the error budget's 3 sigma of 1.5 mV by four to five times (1.26).
+- ota_gain holds on the nominal sample at every corner, but at slow the gain over 20 seeds spans 61.6 to 72.8 dB.
 
 3 Planted faults
 ================
 
 The bias fault (tests/faults/bias_miller_open.patch) returns the Miller capacitor of the bias op-amp to VSS. It was applied once to a copy of the project outside CI, where bias_loop gave a phase margin of -22.5, -23.3 and -19.2 degrees at tt, slow and fast with I_B unchanged at 1.017 uA at tt. The sign-off run catches it on bias_phase_margin.
+
+The layout fault (tests/faults/frontend_cascode_gate.patch) writes one offset of the steering wires with the wrong sign, so the gl wire of each unit runs on to the gr gate contact. The front end's own sign-off run (signoff/wetherm_frontend.toml) plants it and catches it on LVS, with 48 nets in the layout against 56 in the schematic.
