@@ -58,7 +58,7 @@ conversion: packages
 
 # each block's shortest bench at the crossings, tabled in doc/crossings.rst;
 # RUN names the run in the table
-RUN ?= $(shell git rev-parse --short HEAD)
+RUN ?= commit $(shell git rev-parse --short HEAD)
 crossings: packages rtl
 	$(PYTHON) scripts/crossings.py "$(RUN)" --jobs 4
 

@@ -3,11 +3,12 @@
 # ---------------------------------------------------------------------------
 """Run each block's shortest bench at the crossings and write doc/crossings.rst.
 
-    python3 scripts/crossings.py "RUN NAME" [--jobs 4] [--only BENCH ...]
+    python3 scripts/crossings.py "RUN NAME" [--jobs 4] [--only BENCH ...] [--tabulate]
 
 Every run goes to build/crossings/CORNER/BENCH. A run that fails, a figure
 that is missing, or a figure outside its bound is listed as a miss, and the
-script then exits with status 1.
+script then exits with status 1. --tabulate reads the runs already in
+build/crossings instead of running them again.
 """
 
 import argparse
@@ -58,12 +59,23 @@ def run(corner, bench):
     folder.mkdir(parents=True, exist_ok=True)
     with (OUT / corner / f"{bench}.log").open("w") as log:
         status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+        log.write(f"crossings: exit {status}\n")
     return corner, bench, status
+
+
+def earlier_status(corner, bench):
+    """Exit status of an earlier run, from the line that run() adds to its log."""
+    log = OUT / corner / f"{bench}.log"
+    if not log.is_file():
+        return None
+    found = re.findall(r"^crossings: exit (-?\d+)$", log.read_text(errors="replace"), re.M)
+    return int(found[-1]) if found else None
 
 
 def figures(corner, bench):
     values = {}
-    for log in sorted((OUT / corner / bench / "spec" / bench).glob("*/run.log")):
+    runs = OUT / corner / bench / "spec" / bench
+    for log in sorted(runs.glob("*/run.log")) + sorted(runs.glob("*/command.log")):
         for line in log.read_text(errors="replace").splitlines():
             match = FIGURE.match(line)
             if match:
@@ -95,7 +107,9 @@ def write_table(name, results):
     for corner, (process, supply, temperature, passives) in CORNERS.items():
         lines += [f"   * - {corner}", f"     - {process}", f"     - {supply}", f"     - {temperature}",
                   f"     - {passives}"]
-    lines += ["", "The figures of every run follow, with the bound that each one is held to.", "",
+    lines += ["", "The figures of every run follow, with the bound that each one is held to. A figure marked with an exit",
+              "status came from a run that signoff sim ended with that status, which it does for the circuit bench",
+              "while the specification's agreement row has no model to compare with.", "",
               ".. list-table:: Figures at the crossings", "   :header-rows: 1", "",
               "   * - Bench", "     - Figure", "     - Bound"] + [f"     - {corner}" for corner in CORNERS]
     for bench, bounds in BOUNDS.items():
@@ -112,7 +126,7 @@ def write_table(name, results):
                 elif value is None:
                     cell = f"failed (exit {status})" if status else "missing"
                 else:
-                    cell = f"{value:.4g}"
+                    cell = f"{value:.4g}" + (f" (exit {status})" if status else "")
                 lines.append(f"     - {cell}")
     misses = [f"{bench} at {corner}: {miss}" for (bench, corner), (status, values) in sorted(results.items())
               for miss in judge(bench, values)]
@@ -127,11 +141,15 @@ def main():
     parser.add_argument("name", help="the run that the table names, e.g. a commit")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--only", nargs="*", default=list(BOUNDS))
+    parser.add_argument("--tabulate", action="store_true")
     options = parser.parse_args()
 
     jobs = [(corner, bench) for bench in options.only for corner in CORNERS]
-    with ThreadPoolExecutor(options.jobs) as pool:
-        done = list(pool.map(lambda job: run(*job), jobs))
+    if options.tabulate:
+        done = [(corner, bench, earlier_status(corner, bench)) for corner, bench in jobs]
+    else:
+        with ThreadPoolExecutor(options.jobs) as pool:
+            done = list(pool.map(lambda job: run(*job), jobs))
     results = {(bench, corner): (status, figures(corner, bench)) for corner, bench, status in done}
     for corner, bench, status in done:
         print(f"{bench:11s} {corner:15s} exit {status}  " +
