@@ -37,20 +37,27 @@ XCCP  outp  cmfb  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XCCN  outn  cmfb  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * CMFB refresh capacitors, vcm and ibias in ph1, outputs in ph2
+* Every switch is an lvt transmission gate. At ss, 1.62 V and -40 C the
+* standard devices pass 0.7 to 0.9 V only below threshold, so the refresh
+* charge was still flowing at the end of ph2 and loaded the outputs.
 XCSP  rp    rq    sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XCSN  rn    rm    sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XS1N  rp    ph1   vcm   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XS1P  rp    ph1_b vcm   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XS2N  rn    ph1   vcm   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XS2P  rn    ph1_b vcm   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XS3N  rq    ph1   ibias VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XS4N  rm    ph1   ibias VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XS5N  rp    ph2   outp  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XS5P  rp    ph2_b outp  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XS6N  rn    ph2   outn  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XS6P  rn    ph2_b outn  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XS7N  rq    ph2   cmfb  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XS8N  rm    ph2   cmfb  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XS1N  rp    ph1   vcm   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS1P  rp    ph1_b vcm   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS2N  rn    ph1   vcm   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS2P  rn    ph1_b vcm   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS3N  rq    ph1   ibias VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS3P  rq    ph1_b ibias VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS4N  rm    ph1   ibias VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS4P  rm    ph1_b ibias VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS5N  rp    ph2   outp  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS5P  rp    ph2_b outp  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS6N  rn    ph2   outn  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS6P  rn    ph2_b outn  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS7N  rq    ph2   cmfb  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS7P  rq    ph2_b cmfb  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS8N  rm    ph2   cmfb  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS8P  rm    ph2_b cmfb  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Estimated wire loads, dropped once the block is drawn
 CWOP  outp  VSS 10f
