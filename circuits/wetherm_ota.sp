@@ -37,9 +37,9 @@ XCCP  outp  cmfb  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XCCN  outn  cmfb  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * CMFB refresh capacitors, vcm and ibias in ph1, outputs in ph2
-* Every switch is an lvt transmission gate. At ss, 1.62 V and -40 C the
-* standard devices pass 0.7 to 0.9 V only below threshold, so the refresh
-* charge was still flowing at the end of ph2 and loaded the outputs.
+* The switches are lvt transmission gates. At ss, 1.62 V and -40 C standard
+* devices pass 0.7 to 0.9 V only below threshold, and the refresh charge
+* would still be flowing at the end of ph2, loading the outputs.
 XCSP  rp    rq    sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XCSN  rn    rm    sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XS1N  rp    ph1   vcm   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
