@@ -153,6 +153,11 @@ Moving the tail, top sources and their diode to l = 6 um put about 900 um2 of ga
 
 Each CMFB refresh capacitor moves about 30 fF of charge per clock, which averages to about 33 MOhm on each output. Averaged over whole clocks the OTA's gain read 65.3 dB at tt. Read at the end of ph2, after the OTA has supplied that charge, it reads 73.5 dB, which is the gain that the integrator's charge sees, so the OTA bench reads there.
 
+1.29 OTA CMFB switches below threshold at the slow corner
+---------------------------------------------------------
+
+At ss, 1.62 V and -40 C the standard-threshold CMFB switches, passing 0.7 to 0.9 V, had thresholds of 1.0 to 1.1 V with body effect. Their conductance spread over decades with mismatch, so refresh charge was still flowing into the outputs at the end of ph2, and the OTA bench read as little as 61.6 dB over 20 seeds while the DC gain with a held common mode was 72.7 to 73.1 dB. Every CMFB switch is now an lvt transmission gate, and the gain at slow spans 71.7 to 73.1 dB over the same seeds. int1 at slow settles in 349 ns instead of 372 ns.
+
 2 Open points
 =============
 
@@ -162,7 +167,6 @@ The open points below come from the sign-off run named in the README, and each i
 - The comparator input v moves by 13 to 36 mV between the end of ph2 and the decision. The plan has v untouched there.
 - The circuit bench took 7 to 10 minutes a run against the 3 CPU minutes of the plan.
 - OTA1's offset misses the error budget's 3 sigma of 1.5 mV by four to five times (1.26).
-- ota_gain holds on the nominal sample at every corner, but at slow the gain over 20 seeds spans 61.6 to 72.8 dB.
 
 3 Planted faults
 ================
