@@ -238,10 +238,11 @@ def figures(time, waves, vdd, alpha, conversion=0):
     x2 = waves["xana.xmod.x2p"] - waves["xana.xmod.x2n"]
     inside = (time >= clock_starts[0]) & (time <= read_edges[-1])
 
-    # v from the end of ph2 to the decision (ph1c rising)
+    # v from the end of ph2 to 1 ns before ph1c rises; the comparator's
+    # kickback moves x2 from there on and leaves no charge
     decide = crossings(time, waves["xana.ph1c"], half, rising=True)
     decide = np.array([decide[(decide > edge) & (decide < edge + 0.5e-6)][0] for edge in read_edges[:-1]])
-    moved = sample_at(time, x2, decide) - sample_at(time, x2, second[:-1])
+    moved = sample_at(time, x2, decide - 1e-9) - sample_at(time, x2, second[:-1])
 
     # DEM pointer against the decisions
     states = np.array([sample_at(time, waves[f"dem{index}"], clock_starts + 0.5e-6) for index in range(8)]) > half
