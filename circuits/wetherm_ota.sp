@@ -10,7 +10,7 @@ XMNP  pb    ibias VSS   VSS sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  a
 XMPB  pb    pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ lvt for headroom at 1.62 V
 XMNQ  vcp   ibias VSS   VSS sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMPQ  vcp   vcp   pq    VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMPR  pq    vcp   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ triode device, 0.3 to 0.4 V across each top source
+XMPR  pq    vcp   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1.5  l=4    ad=0.435 as=0.435 pd=3.58  ps=3.58  $ triode device, 0.25 V across each top source at slow, 0.45 V hot
 XMPN  vcn   pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMNN  vcn   vcn   nq    VSS sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMNR  nq    vcn   VSS   VSS sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ weak device sets cascode VDS
@@ -23,14 +23,17 @@ XM2   fb    inn   tail  VDD sky130_fd_pr__pfet_01v8_lvt w=168  l=1    ad=48.72 a
 * Folding sinks and NMOS cascodes
 XMSA  fa    cmfb  VSS   VSS sky130_fd_pr__nfet_01v8     w=12   l=4    ad=3.48  as=3.48  pd=24.58 ps=24.58 $ 6 x ibias, gate from CMFB, long for output resistance
 XMSB  fb    cmfb  VSS   VSS sky130_fd_pr__nfet_01v8     w=12   l=4    ad=3.48  as=3.48  pd=24.58 ps=24.58
-XMCA  outn  vcn   fa    VSS sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
-XMCB  outp  vcn   fb    VSS sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMCA  outn  vcn   fa    VSS sky130_fd_pr__nfet_01v8     w=24   l=4    ad=6.96  as=6.96  pd=48.58 ps=48.58 $ long for gm/gds, the pair's gds loads the fold
+XMCB  outp  vcn   fb    VSS sky130_fd_pr__nfet_01v8     w=24   l=4    ad=6.96  as=6.96  pd=48.58 ps=48.58
 
 * PMOS sources and cascodes
-XMUA  ta    pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=12   l=2    ad=3.48  as=3.48  pd=24.58 ps=24.58 $ 3 x ibias, the sinks carry the whole tail when it slews
-XMUB  tb    pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=12   l=2    ad=3.48  as=3.48  pd=24.58 ps=24.58
-XMDA  outn  vcp   ta    VDD sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
-XMDB  outp  vcp   tb    VDD sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
+* The top sources keep the W/L of a 12/2 device at a longer length, for
+* output resistance. Their share of the tail then moves by up to 8% over
+* the corners, which the CMFB absorbs.
+XMUA  ta    pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=18   l=3    ad=5.22  as=5.22  pd=36.58 ps=36.58 $ 3 x ibias, the sinks carry the whole tail when it slews
+XMUB  tb    pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=18   l=3    ad=5.22  as=5.22  pd=36.58 ps=36.58
+XMDA  outn  vcp   ta    VDD sky130_fd_pr__pfet_01v8_lvt w=32   l=2    ad=9.28  as=9.28  pd=64.58 ps=64.58 $ wide for headroom at ff, 1.62 V, 125 C
+XMDB  outp  vcp   tb    VDD sky130_fd_pr__pfet_01v8_lvt w=32   l=2    ad=9.28  as=9.28  pd=64.58 ps=64.58
 
 * CMFB sensing capacitors
 XCCP  outp  cmfb  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
