@@ -173,6 +173,22 @@ Every bias is a multiple of I_B, which rises 57% from -40 to 125 C. The OTA's l 
 
 The circuit bench read v at the 50% crossing of ph1c, where the StrongARM's kickback has begun, and reported 13 to 36 mV. One nanosecond before ph1c, v had moved at most 0.23 mV since the end of ph2, in three runs of 128 clocks at tt and slow. The kick shrinks x2 by about 45% within 10 ns, changed no decision in those 384 clocks, and leaves no charge on the second integrator. The bench now reads v 1 ns before ph1c.
 
+1.33 OTA1 gain when hot at low supply
+-------------------------------------
+
+At ff, 1.62 V and 125 C the PTAT bias about doubled the branch current, and the OTA bench read 67.4 dB (69.9 dB at ss, 1.62 V, 125 C with res and cap high). The NMOS side set the output resistance, because the input pair's own output conductance (2.5 uS at l = 1 um) loads the folding node beside the sink. Three attempts were made at the crossing ff_hot_low:
+
+1. PMOS cascodes 32/2 alone gave 68.3 dB, with the NMOS side then the limit.
+2. NMOS cascodes 16/4 and a wider XMPR as well gave 71.8 dB, but only 67.7 dB averaged over a swing of +/-0.4 V.
+3. Kept: NMOS cascodes 24/4, PMOS cascodes 32/2, top sources 18/3 and XMPR 1.5/4, so that vcp gives the cascodes the top sources' spare voltage. The gain is at least 73.7 dB at tt, slow, fast and every crossing, and 74.0 to 77.8 dB over 20 seeds at each locked corner.
+
+Averaged over +/-0.4 V of swing, the gain at ff_hot_low is 69.6 dB, where the top stack needs about 0.53 V of V* out of 0.61 V at the peak. Every other corner keeps at least 71.2 dB over that swing.
+
+1.34 Tail and top sources short of their ratio
+----------------------------------------------
+
+The PMOS diode XMPB (4/2) falls in another width bin of the kit's pfet_01v8_lvt model than the tail and top sources, which are 7 um and wider. The tail therefore carries 5.3 ibias at tt and 4.4 ibias at slow instead of 6. Moving every pb device into the wide bin restored 6.0 ibias but slowed int1 at slow to 402.7 ns, as in 1.27, so the binned ratio was kept.
+
 2 Open points
 =============
 
@@ -181,7 +197,8 @@ The open points below come from the sign-off run named in the README, and each i
 - The circuit bench took 7 to 10 minutes a run against the 3 CPU minutes of the plan.
 - OTA1 draws about 30 uA at tt and 25 C against its 20 uA budget (1.31).
 - After a 1 us supply ramp the second integrator's summing node is still 50 mV above vcm_in 30 us later at tt, because it moves only through C_s2 against the gate of the 168/1 pair, so the first counted clocks start before it settles.
-- OTA1's offset misses the error budget's 3 sigma of 1.5 mV by four to five times (1.26).
+- OTA1's offset misses the error budget's 3 sigma of 1.5 mV by about four times (1.26, 1.33).
+- At ff, 1.62 V and 125 C the OTA's gain averaged over +/-0.4 V of swing is 69.6 dB (1.33).
 
 3 Planted faults
 ================
