@@ -19,7 +19,12 @@ from wetherm.measure import (MeasureError, average, crossings, decisions,  # noq
 
 LENGTH = 128
 WARMUP = 32
-RESET_RELEASE_US = 2.0
+# Reset release and start sit halfway between clock edges. d_cosim cannot
+# step Icarus back when ngspice rejects a time step, and two inputs that
+# change within one step (start crossing its threshold on the supply ramp
+# as ph1 rose) stopped a run with a time reversal.
+RESET_RELEASE_US = 2.25
+START_US = 1.25
 
 # Nets written by ngspice, in this order after time
 COUNT_BITS = [f"count{index}" for index in range(13)]
@@ -122,10 +127,11 @@ XANA  VDD 0 CLK dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 int_rst ph1 bs wetherm_a
 
 * controller through d_cosim, reset released after the supply ramp
 VRST  rst    0      pwl(0 0 {release_us}u 0 {release_us + 0.002}u {vdd})
+VSTA  start  0      pwl(0 0 {START_US}u 0 {START_US + 0.002}u {vdd})
 .model to_digital adc_bridge in_low={0.4 * vdd} in_high={0.6 * vdd} rise_delay=100p fall_delay=100p
 .model to_analog  dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 .model control    d_cosim simulation="ivlng" sim_args=["{binary}"]
-AIN   [ph1 rst vdig bs] [dclk drst dstart dbs] to_digital
+AIN   [ph1 rst start bs] [dclk drst dstart dbs] to_digital
 ACTL  [dclk drst dstart dbs] [{dem} dint ddone dbusy {count}] control
 AOUT  [d0 d1 d2 d3 d4 d5 d6 d7 dint ddone] [a0 a1 a2 a3 a4 a5 a6 a7 aint done] to_analog
 ACNT  [{count}] [{" ".join(reversed(COUNT_BITS))}] to_analog

@@ -5,7 +5,7 @@
 
 The supply ramps from 0 V over 10 ms with the controller in reset and the
 clock stopped. That run keeps only its last node voltages, and a second run
-starts from them: the clock starts, reset is released 2 us after the end of
+starts from them: the clock starts, reset is released 2.25 us after the end of
 the ramp, and start stays high, so two conversions follow back to back. The
 first runs right after the warm-up clocks; the second starts from a circuit
 that has been clocked for a whole conversion.
@@ -27,7 +27,7 @@ from wetherm.measure import MeasureError  # noqa: E402
 
 RAMP_US = 10000.0
 KEPT_US = 5.0
-RELEASE_US = 2.0
+RELEASE_US = 2.25
 CONVERSIONS = 2
 
 
@@ -78,7 +78,7 @@ def main():
     simulate(folder, path)
     state = last_voltages(ramp_raw)
     initial = "\n".join(f".ic v({name})={value:.9g}" for name, value in sorted(state.items())
-                        if name.lower() not in ("vsup", "vdig", "ckin", "rst"))
+                        if name.lower() not in ("vsup", "vdig", "ckin", "rst", "start"))
 
     # two conversions from the state at the end of the ramp
     stop = RELEASE_US + WARMUP + CONVERSIONS * (LENGTH + 2) + 4

@@ -189,6 +189,11 @@ Averaged over +/-0.4 V of swing, the gain at ff_hot_low is 69.6 dB, where the to
 
 The PMOS diode XMPB (4/2) falls in another width bin of the kit's pfet_01v8_lvt model than the tail and top sources, which are 7 um and wider. The tail therefore carries 5.3 ibias at tt and 4.4 ibias at slow instead of 6. Moving every pb device into the wide bin restored 6.0 ibias but slowed int1 at slow to 402.7 ns, as in 1.27, so the binned ratio was kept.
 
+1.35 Co-simulation time reversal on coinciding inputs
+-----------------------------------------------------
+
+One circuit run at fast and 25 C stopped with a time reversal in Icarus's d_cosim shim at 0.603 us. The controller's start input came from the digital supply, which crossed its bridge threshold at 0.6 us on the supply ramp, just as ph1 rose. d_cosim cannot step Icarus back when ngspice rejects a time step, and two inputs changing within one step led to it. Start now comes from its own source, and start and the reset release change halfway between clock edges (1.25 us and 2.25 us).
+
 2 Open points
 =============
 
