@@ -92,7 +92,7 @@ XMS7  o1    sy    VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=2   ad=0.12 as=
 * OTA bias outputs, 2 I_B to OTA1 and I_B to OTA2
 * ---------------------------------------------------------------------------
 * OTA2 gets half of OTA1's bias. Its offset and settling errors are shaped
-* by the first integrator, and the OTA draws about 15 times its bias.
+* by the first integrator, and the OTA draws 15 times its bias current.
 
 XMI1A s1a   pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMI1B s1b   pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8   ad=1.16 as=1.16 pd=8.58  ps=8.58
