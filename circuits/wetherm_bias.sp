@@ -89,17 +89,17 @@ XMS6  pcas  sx    VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.12 as=
 XMS7  o1    sy    VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=2   ad=0.12 as=0.12 pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------------------
-* OTA bias outputs, 2 I_B to OTA1 and I_B to OTA2
+* OTA bias outputs, 2 I_B each
 * ---------------------------------------------------------------------------
-* OTA2 gets half of OTA1's bias. Its offset and settling errors are shaped
-* by the first integrator, and the OTA draws 15 times its bias current.
 
 XMI1A s1a   pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMI1B s1b   pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMC1A iota1 pcas  s1a   VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMC1B iota1 pcas  s1b   VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMI2A s2a   pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMI2B s2b   pbias VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=8   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMC2A iota2 pcas  s2a   VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMC2B iota2 pcas  s2b   VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads, dropped once the block is drawn
