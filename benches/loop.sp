@@ -18,9 +18,9 @@ RER   er    vbe_r 3.7k
 VEL   el    0     0.63
 REL   el    vbe_l 26k
 
-* OTA bias currents as the bias core gives them: 2 I_B to OTA1, I_B to OTA2
+* OTA bias currents, 2 I_B each, drawn from the supply
 IOT1  vdd   iota1 2u
-IOT2  vdd   iota2 1u
+IOT2  vdd   iota2 2u
 
 * ---------------------------------------------------------------------------
 * Clock and integrator reset behind kit buffers

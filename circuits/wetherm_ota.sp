@@ -5,7 +5,7 @@
 .subckt wetherm_ota VDD VSS ibias inp inn outp outn vcm ph1 ph1_b ph2 ph2_b
 
 * Bias mirrors
-XMNB  ibias ibias VSS   VSS sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ ibias diode, 2 uA in OTA1 and 1 uA in OTA2
+XMNB  ibias ibias VSS   VSS sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 2 uA diode, same W/L per uA as the sinks
 XMNP  pb    ibias VSS   VSS sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 2 uA into PMOS diode
 XMPB  pb    pb    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ lvt for headroom at 1.62 V
 XMNQ  vcp   ibias VSS   VSS sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58

@@ -158,15 +158,15 @@ Each CMFB refresh capacitor moves about 30 fF of charge per clock, which average
 
 At ss, 1.62 V and -40 C the standard-threshold CMFB switches, passing 0.7 to 0.9 V, had thresholds of 1.0 to 1.1 V with body effect. Their conductance spread over decades with mismatch, so refresh charge was still flowing into the outputs at the end of ph2, and the OTA bench read as little as 61.6 dB over 20 seeds while the DC gain with a held common mode was 72.7 to 73.1 dB. Every CMFB switch is now an lvt transmission gate, and the gain at slow spans 71.7 to 73.1 dB over the same seeds. int1 at slow settles in 349 ns instead of 372 ns.
 
-1.30 OTA2 biased like OTA1
---------------------------
+1.30 OTA2 at I_B cost a count after the warm-up
+----------------------------------------------
 
-OTA2 took 2 I_B, as OTA1 does, and drew 29.8 uA at tt and 25 C against its 10 uA budget, although the first integrator shapes its offset and settling errors. It now takes I_B from one unit source of the bias core, and draws 14.1 uA. The circuit bench at tt and 25 C gave 62.3 uA for the whole circuit instead of 77.9 uA, and at ss, 1.62 V and -40 C x2 still settles to 0.3% of its step 100 ns before ph2 ends. The loop bench's ideal OTA2 bias follows, at 1 uA.
+OTA2 takes 2 I_B, as OTA1 does, and draws about 30 uA at tt and 25 C against its 10 uA budget. Feeding it I_B from one unit source cut the whole circuit to 62.3 uA at tt and 25 C, but the circuit bench's counts then fell about one count below their ideal counts at every corner (CI run of a22aa20: 0.78 to 1.80 counts, where 2 is allowed), and at fast and -40 C the controller's count and the decisions on bs differed by one. The warm-up bench showed the cause, with the first conversion after the supply ramp at 60 and the settled one at 61 (ideal 61.6), because the second integrator's summing node settles more slowly at the lower bias. OTA2 is back at 2 I_B.
 
 1.31 Supply current follows I_B and the OTA mirror ratios
 ---------------------------------------------------------
 
-Every bias is a multiple of I_B, which rises 57% from -40 to 125 C. The OTA's l = 2 um PMOS mirrors add to that, because their VSD grows as the VSG values fall with temperature: the tail's ratio to the pb diode rises from 4.7 to 5.9, and the top sources' from 2.25 to 2.90. Block probes in a copy of the analog top at tt gave 58.9, 77.9 and 104.2 uA at -40, 25 and 125 C before 1.30, 84% of the rise in the two OTAs. Leakage stays under 3 uA at ff and 125 C.
+Every bias is a multiple of I_B, which rises 57% from -40 to 125 C. The OTA's l = 2 um PMOS mirrors add to that, because their VSD grows as the VSG values fall with temperature: the tail's ratio to the pb diode rises from 4.7 to 5.9, and the top sources' from 2.25 to 2.90. Block probes in a copy of the analog top at tt gave 58.9, 77.9 and 104.2 uA at -40, 25 and 125 C, 84% of the rise in the two OTAs. Leakage stays under 3 uA at ff and 125 C.
 
 1.32 Comparator kickback read as a disturbance of v
 ---------------------------------------------------
@@ -200,7 +200,7 @@ One circuit run at fast and 25 C stopped with a time reversal in Icarus's d_cosi
 The open points below come from the sign-off run named in the README, and each is also listed in signoff/pending.
 
 - The circuit bench took 7 to 10 minutes a run against the 3 CPU minutes of the plan.
-- OTA1 draws about 30 uA at tt and 25 C against its 20 uA budget (1.31).
+- OTA1 and OTA2 each draw about 30 uA at tt and 25 C against budgets of 20 and 10 uA (1.30, 1.31).
 - After a 1 us supply ramp the second integrator's summing node is still 50 mV above vcm_in 30 us later at tt, because it moves only through C_s2 against the gate of the 168/1 pair, so the first counted clocks start before it settles.
 - OTA1's offset misses the error budget's 3 sigma of 1.5 mV by about four times (1.26, 1.33).
 - At ff, 1.62 V and 125 C the OTA's gain averaged over +/-0.4 V of swing is 69.6 dB (1.33).
