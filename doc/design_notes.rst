@@ -161,7 +161,7 @@ At ss, 1.62 V and -40 C the standard-threshold CMFB switches, passing 0.7 to 0.9
 1.30 OTA2 at I_B cost a count after the warm-up
 ----------------------------------------------
 
-OTA2 takes 2 I_B, as OTA1 does, and draws about 30 uA at tt and 25 C against its 10 uA budget. Feeding it I_B from one unit source cut the whole circuit to 62.3 uA at tt and 25 C, but the circuit bench's counts then fell about one count below their ideal counts at every corner (CI run of a22aa20: 0.78 to 1.80 counts, where 2 is allowed), and at fast and -40 C the controller's count and the decisions on bs differed by one. The warm-up bench showed the cause, with the first conversion after the supply ramp at 60 and the settled one at 61 (ideal 61.6), because the second integrator's summing node settles more slowly at the lower bias. OTA2 is back at 2 I_B.
+OTA2 takes 2 I_B, as OTA1 does, and draws about 30 uA at tt and 25 C against its 10 uA budget. Feeding it I_B from one unit source cut the whole circuit to 62.3 uA at tt and 25 C, but the warm-up bench (`make warmup`, commit a22aa20) then gave 60 for the first conversion after a 10 ms supply ramp against 61 for the settled one, with the ideal counts 1.0 count apart, because the second integrator's summing node settles more slowly at the lower bias. OTA2 is back at 2 I_B, and the same bench at commit 4689a28 gives 61 and 61, with the ideal counts 0.008 count apart.
 
 1.31 Supply current follows I_B and the OTA mirror ratios
 ---------------------------------------------------------
@@ -205,7 +205,16 @@ The open points below come from the sign-off run named in the README, and each i
 - OTA1's offset misses the error budget's 3 sigma of 1.5 mV by about four times (1.26, 1.33).
 - At ff, 1.62 V and 125 C the OTA's gain averaged over +/-0.4 V of swing is 69.6 dB (1.33).
 
-3 Planted faults
+3 Corners, crossings and power-up
+=================================
+
+Every transistor row of the specification holds at tt, slow and fast in the CI run of 4689a28, with the front end extracted, and none needed a repair at the corners alone. The repairs of 1.29 and 1.33 came from the OTA's own bench over seeds and at the crossings.
+
+Each block's shortest bench was run once at five crossings by `make crossings` (doc/crossings.rst): ss at 1.62 V and -40 C, ff at 1.62 V and 125 C, ss at 1.62 V and 125 C with res and cap high, ss at 1.62 V and -40 C with res and cap low, and ff at 1.98 V and 125 C with res and cap high. The OTA's gain at the two hot, low-supply crossings was the only miss, mended as 1.33 describes.
+
+`make warmup` ramps the supply over 10 ms with the controller in reset, releases reset 2.25 us after the ramp with start high, and compares the first conversion with the settled one that follows. At commit 4689a28 both counted 61 at tt and 25 C, with their ideal counts 0.008 count apart, against the 1 count allowed.
+
+4 Planted faults
 ================
 
 The bias fault (tests/faults/bias_miller_open.patch) returns the Miller capacitor of the bias op-amp to VSS. It was applied once to a copy of the project outside CI, where bias_loop gave a phase margin of -22.5, -23.3 and -19.2 degrees at tt, slow and fast with I_B unchanged at 1.017 uA at tt. The sign-off run catches it on bias_phase_margin.
