@@ -276,21 +276,29 @@ def write_stream(path, bits):
     path.write_text("\n".join(lines) + "\n")
 
 
-def main():
+def setting():
+    """Run folder, supply and drawn alpha, from signoff's environment."""
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT"):
         if not os.environ.get(name):
             raise BenchError(f"{name} is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     alpha = drawn_alpha((ROOT / "circuits/wetherm_modulator.sp").read_text())
+    return folder, vdd, alpha
 
-    path, data = deck(folder, vdd, WARMUP)
-    log = folder / "ngspice.log"
+
+def simulate(folder, path, log):
     with log.open("w") as output:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|timestep too small", text, re.M | re.I):
         raise BenchError(f"ngspice failed (exit {result.returncode}); see {log}")
+
+
+def main():
+    folder, vdd, alpha = setting()
+    path, data = deck(folder, vdd, WARMUP)
+    simulate(folder, path, folder / "ngspice.log")
 
     time, waves = read_table(data, PROBES)
     values, bits = figures(time, waves, vdd, alpha)

@@ -11,33 +11,20 @@ first runs right after the warm-up clocks; the second starts from a circuit
 that has been clocked for a whole conversion.
 """
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from circuit import (LENGTH, PROBES, ROOT, WARMUP, BenchError, deck,  # noqa: E402
-                     drawn_alpha, figures, read_table)
+from circuit import (LENGTH, PROBES, WARMUP, BenchError, deck, figures,  # noqa: E402
+                     read_table, setting, simulate)
 from wetherm.measure import MeasureError  # noqa: E402
 
 RAMP_US = 10000.0
 KEPT_US = 5.0
 RELEASE_US = 2.25
 CONVERSIONS = 2
-
-
-def simulate(folder, path):
-    log = folder / f"{path.stem}.log"
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|timestep too small", text, re.M | re.I):
-        raise BenchError(f"ngspice failed (exit {result.returncode}); see {log}")
 
 
 def last_voltages(path):
@@ -62,12 +49,7 @@ def last_voltages(path):
 
 
 def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT"):
-        if not os.environ.get(name):
-            raise BenchError(f"{name} is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    alpha = drawn_alpha((ROOT / "circuits/wetherm_modulator.sp").read_text())
+    folder, vdd, alpha = setting()
 
     # ramp with the clock stopped and reset held
     ramp_raw = folder / "ramp.raw"
@@ -75,7 +57,7 @@ def main():
     path, _ = deck(folder, vdd, WARMUP, ramp_us=RAMP_US, clock_us=2 * stop, release_us=2 * stop,
                    stop_us=stop, name="ramp", saves="all",
                    analysis=f"tran 1u {stop}u {RAMP_US}u 1u uic\nset filetype=ascii\nwrite {ramp_raw}")
-    simulate(folder, path)
+    simulate(folder, path, folder / f"{path.stem}.log")
     state = last_voltages(ramp_raw)
     initial = "\n".join(f".ic v({name})={value:.9g}" for name, value in sorted(state.items())
                         if name.lower() not in ("vsup", "vdig", "ckin", "rst", "start"))
@@ -85,7 +67,7 @@ def main():
     path, data = deck(folder, vdd, WARMUP, ramp_us=0, clock_us=0.5, release_us=RELEASE_US,
                       stop_us=stop, name="conversions", initial=initial,
                       analysis=f"tran 20n {stop}u 0 20n")
-    simulate(folder, path)
+    simulate(folder, path, folder / f"{path.stem}.log")
 
     time, waves = read_table(data, PROBES)
     first, _ = figures(time, waves, vdd, alpha, conversion=0)

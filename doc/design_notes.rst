@@ -210,7 +210,7 @@ The open points below come from the sign-off run named in the README, and each i
 
 Every transistor row of the specification holds at tt, slow and fast in the CI run of 4689a28, with the front end extracted, and none needed a repair at the corners alone. The repairs of 1.29 and 1.33 came from the OTA's own bench over seeds and at the crossings.
 
-Each block's shortest bench was run once at five crossings by `make crossings` (doc/crossings.rst): ss at 1.62 V and -40 C, ff at 1.62 V and 125 C, ss at 1.62 V and 125 C with res and cap high, ss at 1.62 V and -40 C with res and cap low, and ff at 1.98 V and 125 C with res and cap high. The OTA's gain at the two hot, low-supply crossings was the only miss, mended as 1.33 describes.
+Each block's shortest bench was run once at five crossings by `make crossings` (doc/crossings.rst): ss at 1.62 V and -40 C, ff at 1.62 V and 125 C, ss at 1.62 V and 125 C with res and cap high, ss at 1.62 V and -40 C with res and cap low, and ff at 1.98 V and 125 C with res and cap high. At commit f31f4f3 the OTA's gain at the two hot, low-supply crossings was the only miss, mended as 1.33 describes. At commit 4689a28 every figure is within its bound.
 
 `make warmup` ramps the supply over 10 ms with the controller in reset, releases reset 2.25 us after the ramp with start high, and compares the first conversion with the settled one that follows. At commit 4689a28 both counted 61 at tt and 25 C, with their ideal counts 0.008 count apart, against the 1 count allowed.
 
