@@ -79,7 +79,7 @@ The drawn front end is shown below (doc/wetherm_frontend.png, made by scripts/pl
 
 The following do not work yet or are outside the limits of the plan:
 
-- OTA1's input offset is about four times the error budget's 3 sigma of 1.5 mV. pfet_01v8_lvt's threshold mismatch would need about 950 um2 per input device to meet it.
+- OTA1's input offset, as mean ± 3 sigma, reaches four to five times the error budget's 1.5 mV. pfet_01v8_lvt's threshold mismatch would need about 950 um2 per input device to meet it.
 - Each OTA draws about 30 uA at tt and 25 C, against budgets of 20 and 10 uA, and every bias follows the PTAT I_B. The specification's limit at tt and 25 C is met.
 - At ff, 1.62 V and 125 C the OTA's gain averaged over a swing of ±0.4 V is 69.6 dB.
 - The circuit bench takes 7 to 10 minutes a run, against the plan's 3 minutes.
