@@ -199,7 +199,7 @@ One circuit run at fast and 25 C stopped with a time reversal in Icarus's d_cosi
 
 The open points below come from the sign-off run named in the README, and each is also listed in signoff/pending.
 
-- The circuit bench took 7 to 10 minutes a run against the 3 CPU minutes of the plan.
+- The circuit bench took 10 to 14 minutes a run in the CI run of 4689a28, with other runs sharing the machine, against the 3 CPU minutes of the plan.
 - OTA1 and OTA2 each draw about 30 uA at tt and 25 C against budgets of 20 and 10 uA (1.30, 1.31).
 - After a 1 us supply ramp the second integrator's summing node is still 50 mV above vcm_in 30 us later at tt, because it moves only through C_s2 against the gate of the 168/1 pair, so the first counted clocks start before it settles.
 - OTA1's offset misses the error budget's 3 sigma of 1.5 mV by about four times (1.26, 1.33).

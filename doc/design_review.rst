@@ -20,22 +20,22 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - First-integrator settling reaches about 600 ns at the slow corner with a 30 uS OTA
      - high
      - Cu = 50 fF; OTA1 sized for at least 45 uS at ss, 1.62 V, 125 C (the OTA's first cut is sized to 47.8 uS there by its sizing script)
-     - int1_settling at every corner; met, worst 347 ns at slow (the CI run on a clean clone of commit ef1b7dd); the slow corner's 125 C step is the crossing ss, 1.62 V, 125 C with res and cap high (301.8 ns in the int1 bench at slow)
+     - int1_settling at every corner; met, worst 348 ns at slow (the CI run on a clean clone of commit 4689a28); int1 once at the crossing ss, 1.62 V, 125 C with res and cap high, 344 ns (doc/crossings.rst, commit 4689a28)
    * - R2
      - VBE sampled from Q_L cannot recover within ph2
      - high
      - VBE taken from Q_R at 7 I_B; alpha = 13
-     - int1_settling, bs = 1 step at -40 C; met (part of the 347 ns worst at slow, the CI run on a clean clone of commit ef1b7dd)
+     - int1_settling, bs = 1 step at -40 C; met (part of the 348 ns worst at slow, the CI run on a clean clone of commit 4689a28)
    * - R3
      - A straight C_ff makes the second-order loop unstable
      - high
      - C_ff cross-coupled, with a sign table for every path
-     - function_typical and function_corners with the peaks of x1 and x2; met, worst 1.58 counts and x1 peaks from 0.28 to 0.54 V differential over nine runs (the CI run on a clean clone of commit ef1b7dd)
+     - function_typical and function_corners with the peaks of x1 and x2; met, worst 1.59 counts over nine runs (the CI run on a clean clone of commit 4689a28)
    * - R4
      - The comparator fires while C_s2 disturbs x1
      - medium
      - Comparator on ph1c, C_s2 and input plates on ph1s (wetherm_phases makes both)
-     - Change of v from the end of ph2 to the decision, printed by the circuit bench as v_move_mv; 13 to 36 mV over nine runs (the CI run on a clean clone of commit ef1b7dd), open and listed as comparator_input_move
+     - Change of v from the end of ph2 to 1 ns before ph1c, printed by the circuit bench as v_move_mv; at most 0.23 mV in three runs read again at tt and slow (design notes 1.32), where the reading at the 50% point of ph1c had given 13 to 36 mV of comparator kickback; agreement pending
    * - R5
      - A DEM pointer stepped every clock aliases with the bitstream
      - medium
@@ -45,12 +45,12 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - Time-averaged emitter voltages bias the ideal count by sampling kicks
      - medium
      - ideal_error_counts reads VBE_L and VBE_R at each clock's sampling instants (wetherm.measure.ideal_count)
-     - tests/test_measure.py, a kick waveform of known shape within 0.05 count (passes); function_typical met, 0.53 counts at tt (the CI run on a clean clone of commit ef1b7dd)
+     - tests/test_measure.py, a kick waveform of known shape within 0.05 count (passes); function_typical met, 1.59 counts at tt (the CI run on a clean clone of commit 4689a28)
    * - R7
      - Steering at the cascode drains moves charge between the branches
      - medium
      - Steering at the cascode gates; at most 8 fF on a node a DEM step can move
-     - dem_ratio at slow on the extracted front end; pending
+     - dem_ratio on the extracted front end, worst 0.082% at slow over 40 seeds (the CI run on a clean clone of commit 4689a28); the front end's own row prints the settled-current ratio, worst 0.031%
    * - R8
      - The 2-count agreement row is far looser than the accuracy it underwrites
      - high
@@ -65,7 +65,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - The CPU budget left out faults and a 2-core machine
      - medium
      - Shorter runs; faults aimed at rows of few runs
-     - Bench durations of every run recorded in doc/bench_durations.rst from the CI run on a clean clone of commit ef1b7dd
+     - Bench durations of every run recorded in doc/bench_durations.rst from the CI run on a clean clone of commit 4689a28
 
 2 Cases of the second reading
 =============================
@@ -115,12 +115,12 @@ The first cuts of the bias core and front end were read and their benches rerun 
      - The start-up latch took its state from a capacitor to VDD, so a 1 ms ramp left I_B at 0.5 nA and a brown-out never restarted it
      - high
      - A start-up with no stored state that compares a copy of the core current with an always-on pull-up and injects only while the core is off
-     - bias_start with a 1 us ramp, 10 ms ramps at -40 and 125 C and a brown-out; met, worst 5.0 us at slow (the CI run on a clean clone of commit ef1b7dd); injection into the running core 0.17 ppm of I_B at tt and 28 ppm at fast, printed by bias_loop
+     - bias_start with a 1 us ramp, 10 ms ramps at -40 and 125 C and a brown-out; met, worst 5.1 us at slow (the CI run on a clean clone of commit 4689a28); injection into the running core 0.17 ppm of I_B at tt and 28 ppm at fast, printed by bias_loop
    * - F2
      - The dem bench switched the start-up off with .ic, so two fast samples measured a dead core
      - high
      - The core comes up through its own start-up in the operating point, and I_B is printed beside the ratio
-     - dem_ratio at every corner over 40 seeds; met on the schematic, worst 0.066% at slow (the CI run on a clean clone of commit ef1b7dd)
+     - dem_ratio at every corner over 40 seeds; met on the extracted front end, worst 0.082% at slow (the CI run on a clean clone of commit 4689a28)
    * - F3
      - Trapezoidal ringing and a window starting inside a DEM state biased the charge integral
      - medium
@@ -130,9 +130,9 @@ The first cuts of the bias core and front end were read and their benches rerun 
      - Finite output impedance of the 7 I_B branch left 0.047% of systematic residue at slow
      - medium
      - Mirrors w = 4 um, l = 8 um with 0.45 V across them, w = 2 um cascodes
-     - dem_ratio at slow; 0.027% without mismatch and 0.066% worst over 40 seeds (the CI run on a clean clone of commit ef1b7dd)
+     - dem_ratio at slow; 0.082% worst over 40 seeds on the extracted front end (the CI run on a clean clone of commit 4689a28)
    * - F5
      - The comparator had never been simulated, and ph1c followed ph1 by 0.5 ns
      - medium
      - Comparator bench, comparator repaired for offset and hysteresis, ph1c 3 ns after ph1 from an RC delay
-     - comparator_offset, worst 1.40 mV over 20 seeds at tt (the CI run on a clean clone of commit ef1b7dd); phases bench ph1c delay 2.2 to 5.0 ns over the corners; the circuit bench's controller count agrees with bs read before each ph1 edge in all nine runs
+     - comparator_offset, worst 1.74 mV over 20 seeds at each corner (the CI run on a clean clone of commit 4689a28); phases bench ph1c delay 2.2 to 5.0 ns over the corners; the circuit bench's controller count agrees with bs read before each ph1 edge in all nine runs of that CI run, and differed by one once at fast and -40 C in the CI run of a22aa20 (listed as cosim_count_check)

@@ -82,7 +82,7 @@ The following do not work yet or are outside the limits of the plan:
 - OTA1's input offset, as mean ± 3 sigma, reaches four to five times the error budget's 1.5 mV. pfet_01v8_lvt's threshold mismatch would need about 950 um2 per input device to meet it.
 - Each OTA draws about 30 uA at tt and 25 C, against budgets of 20 and 10 uA, and every bias follows the PTAT I_B. The specification's limit at tt and 25 C is met.
 - At ff, 1.62 V and 125 C the OTA's gain averaged over a swing of ±0.4 V is 69.6 dB.
-- The circuit bench takes 7 to 10 minutes a run, against the plan's 3 minutes.
+- The circuit bench took 10 to 14 minutes a run in the CI run of 4689a28, with other runs sharing the machine, against the plan's 3 minutes.
 - The loop and int1 benches start the OTA common-mode feedback from initial conditions.
 
 Every open row and part is listed in signoff/pending, which CI prints. The design notes (doc/design_notes.rst) give each design failure with its cause and fix.
