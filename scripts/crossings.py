@@ -19,7 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/wetherm_crossings.toml"
+CONFIG = "scripts/wetherm_crossings.toml"
 OUT = ROOT / "build/crossings"
 TABLE = ROOT / "doc/crossings.rst"
 
