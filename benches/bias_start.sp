@@ -43,6 +43,10 @@ save i(vml)
 tran 10n 110u 0 20n uic
 let ib = i(vml)
 
+* waveform for the datasheet's start-up curve
+set wr_singlescale
+wrdata startup.txt ib
+
 let ib_end = -1
 meas tran ib_end find ib at=39.5u
 let t_last = -1
