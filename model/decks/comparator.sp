@@ -1,0 +1,73 @@
+* wetherm model block run, comparator offset by a short binary search
+* ---------------------------------------------------------------------------
+* comparator.sp    StrongARM offset, one decision a trial
+* ---------------------------------------------------------------------------
+* Devices are placed in the order of the comparator bench, so that a seed
+* draws the same mismatch in both.
+
+.include @HEADER@
+.include @NETLIST@
+@CELLS@
+
+.param vcm = {@VDD@/2}
+.param vid = 0
+
+VSUP  vsup  0     @VDD@
+RSUP  vsup  vdd   10
+VCMP  vcmp  0     @VDD@
+RCMP  vcmp  vddc  10
+
+* clock, one rising edge 20 ns after the operating point
+VCK   ckin  0     pulse(0 @VDD@ 20n 1n 1n 499n 1u)
+XCK   ckin  0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+CWK   clk   0     10f
+
+* inputs behind OTA2's output impedance and integrating capacitance
+VIP   sp    0     {vcm+vid/2}
+VIN   sn    0     {vcm-vid/2}
+RIP   sp    inp   50k
+RIN   sn    inn   50k
+CIP   inp   0     0.3p
+CIN   inn   0     0.3p
+
+XDUT  vddc 0 clk inp inn outp outn wetherm_comparator
+
+* bs route to the bank drivers and the controller, inverse to one gate
+CWB   outp  0     20f
+XLB   outp  0 0 vdd vdd bsbuf sky130_fd_sc_hd__buf_2
+CWN   outn  0     5f
+XLN   outn  0 0 vdd vdd bsinv sky130_fd_sc_hd__inv_1
+
+.option method=gear
+
+* Each trial starts from the operating point with the latch reset, so the
+* decision carries no history. Twelve halvings of 40 mV leave 10 uV.
+.control
+set num_threads=1
+save v(outp) v(outn)
+set low = -0.02
+set high = 0.02
+repeat 12
+  let middle = ($low + $high)/2
+  alterparam vid = $&middle
+  reset
+  tran 0.1n 100n
+  let vo = v(outp) - v(outn)
+  let decision = 0
+  meas tran decision find vo at=95n
+  if decision > 0.5
+    set high = "$&middle"
+  else
+    if decision < -0.5
+      set low = "$&middle"
+    else
+      echo "comparator: no decision at vid = $&middle"
+      quit 1
+    end
+  end
+  destroy all
+end
+let offset = -($low + $high)/2
+echo "comparator offset $&offset"
+.endc
+.end
