@@ -48,9 +48,18 @@ RD6   d6    dem6  1k
 RD7   d7    dem7  1k
 
 * The operating point brings the core up through its own start-up; the
-* nodeset only speeds convergence. Each sweep then starts from the last
-* point of the one before.
+* nodeset only speeds convergence.
+*
+* This deck runs without ngspice's HSPICE compatibility mode. With it, the
+* bias core fell back on gmin stepping at every sweep point, 1 C steps too,
+* and the run took 60 s instead of 4 s. The nominal emitter voltages of
+* both modes agree within 1e-10 V; a seed draws another mismatch sample in
+* each mode.
 .nodeset v(pbias)={@VDD@-0.75} v(pcas)={@VDD@-0.95}
+
+* Default tolerances let the emitters depend on the sweep step by up to
+* 40 uV at 125 C, 0.2 C of reading; these agree within 0.1 uV.
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 .control
 set num_threads=1

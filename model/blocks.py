@@ -1,0 +1,388 @@
+# ---------------------------------------------------------------------------
+# blocks.py    block runs and model conversions of the sensor
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from circuit import kit_cells, subcircuits  # noqa: E402
+
+DECKS = ROOT / "model" / "decks"
+MODULATOR = ROOT / "circuits" / "wetherm_modulator.sp"
+SOURCES = [ROOT / "model" / "wetherm_model_tb.sv", ROOT / "model" / "wetherm_model.sv",
+           ROOT / "rtl" / "wetherm_ctrl.sv"]
+
+TEMPERATURES = np.arange(-40, 126, 5)
+BOLTZMANN = 1.380649e-23
+NOISE_TEMPERATURE_C = 25.0
+
+# Nets of the modulator's capacitor pairs: (name, driven net, sensing net)
+COUPLINGS = [
+    ("alpha_p", "tp", "lap"), ("unit_p", "tp", "lrp"), ("ci1_p", "s1n", "x1p"),
+    ("alpha_n", "tn", "lan"), ("unit_n", "tn", "lrn"), ("ci1_n", "s1p", "x1n"),
+    ("cs2_p", "usp", "lsp"), ("ci2_p", "s2n", "x2p"), ("cff_p", "s2n", "x1n"),
+    ("cs2_n", "usn", "lsn"), ("ci2_n", "s2p", "x2n"), ("cff_n", "s2p", "x1p"),
+]
+
+PARAMETER_NAMES = ([f"vbe_l_{state}" for state in range(8)] + [f"vbe_r_{state}" for state in range(8)]
+                   + ["alpha", "cu_ci1", "b", "k", "gain1", "gain2", "vos1", "vos2", "vos_cmp"])
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass
+class Setting:
+    folder: Path
+    header: str
+    netlist: str
+    vdd: float
+    corner: str
+    seed: str
+
+
+def setting(folder=None):
+    """Run folder, header, netlist and supply from signoff's environment."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise ModelError(f"{name} is not set")
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ".").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return Setting(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                   float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", ""),
+                   os.environ.get("SIGNOFF_SEED", ""))
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def build(run, name, values, blocks=()):
+    """Fill a deck template of model/decks and write it to the run folder."""
+    text = (DECKS / f"{name}.sp").read_text()
+    netlist = Path(run.netlist).read_text()
+    sources = [(ROOT / "circuits" / f"wetherm_{block}.sp").read_text() for block in blocks]
+    sources.append("sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1")
+    present = set(subcircuits(netlist))
+    cells = kit_cells(sources, present)
+    # A bench that lists a block as a cell gets it from the netlist; the
+    # phase generator is included from its schematic when it is not there.
+    extra = [f".include {ROOT / 'circuits' / f'wetherm_{block}.sp'}" for block in blocks
+             if f"wetherm_{block}" not in present]
+    fill = {"@HEADER@": run.header, "@NETLIST@": run.netlist, "@CELLS@": "\n".join([cells] + extra),
+            "@VDD@": f"{run.vdd:g}", **values}
+    for key, value in fill.items():
+        text = text.replace(key, str(value))
+    left = re.findall(r"@[A-Z]+@", text)
+    if left:
+        raise ModelError(f"deck {name} keeps placeholders {sorted(set(left))}")
+    path = run.folder / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def plain_start_up(run):
+    """A copy of the run's ngspice start-up file without HSPICE compatibility."""
+    folder = run.folder / "plain_spiceinit"
+    folder.mkdir(exist_ok=True)
+    source = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    lines = source.read_text().splitlines() if os.environ.get("SPICE_USERINIT_DIR") and source.is_file() else []
+    lines = [line for line in lines if "ngbehavior" not in line]
+    if not any("num_threads" in line for line in lines):
+        lines.insert(0, "set num_threads=1")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def simulate(run, path, compatible=True):
+    """Run ngspice on a deck in the run folder and return its output."""
+    log = path.with_suffix(".log")
+    environment = dict(os.environ)
+    if not compatible:
+        environment["SPICE_USERINIT_DIR"] = str(plain_start_up(run))
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=run.folder, stdout=output,
+                                stderr=subprocess.STDOUT, env=environment)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error\b|simulation\(s\) aborted|timestep too small|"
+                                           r"no such variable|measure .* failed", text, re.M | re.I):
+        raise ModelError(f"ngspice failed on {path.name} (exit {result.returncode}); see {log}")
+    return text
+
+
+def echoed(text, pattern, count):
+    """Numbers of one echoed line, which must appear exactly once."""
+    found = re.findall(pattern, text, re.M)
+    if len(found) != 1:
+        raise ModelError(f"expected one line matching {pattern!r}, found {len(found)}")
+    values = found[0] if isinstance(found[0], tuple) else (found[0],)
+    if len(values) != count:
+        raise ModelError(f"line {pattern!r} holds {len(values)} numbers, expected {count}")
+    numbers = np.array([float(value) for value in values])
+    if not np.all(np.isfinite(numbers)):
+        raise ModelError(f"line {pattern!r} holds a value that is not a number")
+    return numbers
+
+
+NUMBER = r"(\S+)"
+
+
+# ---------------------------------------------------------------------------
+# Block runs
+# ---------------------------------------------------------------------------
+
+def frontend(run, temperatures):
+    """VBE_L and VBE_R of each DEM state at each temperature, settled."""
+    temperatures = np.atleast_1d(np.asarray(temperatures, dtype=float))
+    if np.any(temperatures != np.round(temperatures)) or np.any(np.diff(temperatures) <= 0):
+        raise ModelError("the front-end sweep takes rising temperatures in whole degrees")
+    steps = np.diff(temperatures)
+    step = steps.min() if len(steps) else 1.0
+    path = build(run, "frontend", {"@TSTART@": f"{temperatures[0]:g}", "@TSTOP@": f"{temperatures[-1]:g}",
+                                   "@TSTEP@": f"{step:g}"}, ["bias", "frontend"])
+    simulate(run, path, compatible=False)
+    vbe_l = np.zeros((len(temperatures), 8))
+    vbe_r = np.zeros((len(temperatures), 8))
+    for state in range(8):
+        data = run.folder / f"frontend_{state}"
+        if not data.is_file():
+            raise ModelError(f"front-end run wrote no data for DEM state {state}")
+        table = np.atleast_2d(np.loadtxt(data, skiprows=1))
+        rows = [np.flatnonzero(np.isclose(table[:, 0], temperature)) for temperature in temperatures]
+        if any(len(row) != 1 for row in rows):
+            raise ModelError(f"front-end run for DEM state {state} lacks a temperature of the grid")
+        rows = [row[0] for row in rows]
+        vbe_l[:, state] = table[rows, 1]
+        vbe_r[:, state] = table[rows, 2]
+    delta = vbe_r - vbe_l
+    # a dead bias core leaves both emitters near zero and dVBE small
+    if np.any(vbe_r < 0.3) or np.any(vbe_r > 1.0) or np.any(delta < 0.02) or np.any(delta > 0.1):
+        raise ModelError(f"front end out of range: VBE_R {vbe_r.min():.3f} to {vbe_r.max():.3f} V, "
+                         f"dVBE {delta.min() * 1e3:.1f} to {delta.max() * 1e3:.1f} mV")
+    return temperatures, vbe_l, vbe_r
+
+
+def modulator_capacitors(text):
+    """MIM instances of the modulator: (name, net, net, parameters)."""
+    found = re.findall(r"^(X\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+([^$\n]*)", text, re.M | re.I)
+    if not found:
+        raise ModelError("no cap_mim_m3_1 instance found in the modulator")
+    return [(name, first, second, parameters.strip()) for name, first, second, parameters in found]
+
+
+def capacitors(run):
+    """Capacitor ratios from the modulator's MIM instances, on their own nets."""
+    instances = modulator_capacitors(MODULATOR.read_text())
+    ground = {"vss", "0"}
+
+    def net(name):
+        return "0" if name.lower() in ground else name.lower()
+
+    nets = sorted({net(name) for instance in instances for name in instance[1:3]} - {"0"})
+    wanted = {name for _, driven, sensed in COUPLINGS for name in (driven, sensed)}
+    missing = wanted - set(nets)
+    if missing:
+        raise ModelError(f"modulator capacitors reach no net {sorted(missing)}")
+
+    lines = [f"{name} {net(first)} {net(second)} sky130_fd_pr__cap_mim_m3_1 {parameters}"
+             for name, first, second, parameters in instances]
+    sources = [f"V_{name} {name} 0 dc 0 ac 0" for name in nets]
+    runs = []
+    for driven in sorted({driven for _, driven, _ in COUPLINGS}):
+        runs += [f"alter v_{driven} acmag = 1", "ac lin 1 1meg 1meg"]
+        for label, source, sensed in COUPLINGS:
+            if source == driven:
+                runs.append(f"let c_{label} = imag(i(v_{sensed}))/(2*pi*1e6)")
+                runs.append(f'echo "coupling {label} $&c_{label}"')
+        runs += [f"alter v_{driven} acmag = 0", "destroy all"]
+    path = build(run, "capacitors", {"@CAPACITORS@": "\n".join(lines), "@SOURCES@": "\n".join(sources),
+                                     "@RUNS@": "\n".join(runs)})
+    text = simulate(run, path)
+    value = {label: echoed(text, rf"^coupling {label} {NUMBER}$", 1)[0] for label, _, _ in COUPLINGS}
+    if min(value.values()) < 1e-15:
+        raise ModelError(f"a capacitor pair of the modulator reads below 1 fF: {value}")
+
+    ratio_a = (value["alpha_p"] / value["ci1_p"] + value["alpha_n"] / value["ci1_n"])
+    ratio_u = (value["unit_p"] / value["ci1_p"] + value["unit_n"] / value["ci1_n"])
+    return {
+        "alpha": ratio_a / ratio_u,
+        "cu_ci1": ratio_u / 2,
+        "b": (value["cs2_p"] / value["ci2_p"] + value["cs2_n"] / value["ci2_n"]) / 2,
+        # C_ff from x1n reaches s2n, the summing node of C_i2 to x2p
+        "k": (value["cff_p"] / value["ci2_p"] + value["cff_n"] / value["ci2_n"]) / 2,
+        "unit_f": (value["unit_p"] + value["unit_n"]) / 2,
+    }
+
+
+def otas(run):
+    """DC gain (V/V) and input offset (V) of OTA1 and OTA2."""
+    path = build(run, "ota", {"@TMAX@": "5n"}, ["bias", "ota", "phases"])
+    text = simulate(run, path)
+    found = {}
+    for index in (1, 2):
+        offset, gain = echoed(text, rf"^ota{index} offset {NUMBER} gain {NUMBER}$", 2)
+        if gain < 10 or abs(offset) > 0.05:
+            raise ModelError(f"OTA{index} reads gain {gain:.4g} and offset {offset * 1e3:.3g} mV")
+        found[f"gain{index}"] = gain
+        found[f"vos{index}"] = offset
+    return found
+
+
+def comparator(run):
+    """Comparator offset (V) as a source in series with inp."""
+    path = build(run, "comparator", {}, ["comparator"])
+    text = simulate(run, path)
+    return echoed(text, rf"^comparator offset {NUMBER}$", 1)[0]
+
+
+def noise(run, ratios, mu, alpha):
+    """Input-referred noise per clock (V rms) estimated from .noise at 25 C.
+
+    ngspice's devices are silent in transient, so the sampled noise is an
+    estimate: the front end's emitter noise with the sampling load, OTA1's
+    noise in its integrating phase, and kT/C of the right plates, each
+    taken as white from one clock to the next.
+    """
+    text = simulate(run, build(run, "noise_frontend", {}, ["bias", "frontend"]))
+    delta = echoed(text, rf"^noise dvbe {NUMBER}$", 1)[0]
+    right = echoed(text, rf"^noise vbe_r {NUMBER}$", 1)[0]
+    poly = echoed(text, rf"^noise poly {NUMBER}$", 1)[0]
+    expected = np.sqrt(BOLTZMANN * (NOISE_TEMPERATURE_C + 273.15) / 1e-12)
+    if not 0.8 < poly / expected < 1.2:
+        raise ModelError(f"res_high_po with 1 pF gives {poly * 1e6:.1f} uV rms against kT/C {expected * 1e6:.1f} uV")
+
+    text = simulate(run, build(run, "noise_ota", {}, ["bias", "ota"]))
+    x1 = echoed(text, rf"^noise x1 {NUMBER}$", 1)[0]
+
+    # charge in volts at the input plates, x1 = 2 Cu/C_i1 times it
+    c1 = (alpha + 1) * ratios["cu_ci1"]
+    ota = x1 * c1 / (1 + c1) / (2 * ratios["cu_ci1"])
+    emitters = (1 - mu) * alpha ** 2 * delta ** 2 / 2 + mu * right ** 2 / 2
+    plates = BOLTZMANN * (NOISE_TEMPERATURE_C + 273.15) * (alpha + 1) / (2 * ratios["unit_f"])
+    return {"noise_in": float(np.sqrt(emitters + ota ** 2 + plates)), "noise_dvbe": delta,
+            "noise_vbe_r": right, "noise_x1_ota": x1, "noise_poly": poly}
+
+
+@dataclass
+class Blocks:
+    temperatures: np.ndarray
+    vbe_l: np.ndarray
+    vbe_r: np.ndarray
+    ratios: dict
+    amplifiers: dict
+    vos_cmp: float
+    noise: dict
+
+
+def block_runs(run, temperatures, with_noise=True):
+    """Every block run at the run's corner and sample."""
+    temperatures, vbe_l, vbe_r = frontend(run, temperatures)
+    ratios = capacitors(run)
+    amplifiers = otas(run)
+    offset = comparator(run)
+    found = {}
+    if with_noise:
+        index = int(np.argmin(np.abs(temperatures - NOISE_TEMPERATURE_C)))
+        delta = (vbe_r[index] - vbe_l[index]).mean()
+        mu = ratios["alpha"] * delta / (vbe_r[index].mean() + ratios["alpha"] * delta)
+        found = noise(run, ratios, mu, ratios["alpha"])
+    return Blocks(temperatures, vbe_l, vbe_r, ratios, amplifiers, offset, found)
+
+
+# ---------------------------------------------------------------------------
+# Parameter files
+# ---------------------------------------------------------------------------
+
+def parameters(blocks, index, with_noise=False):
+    """Model parameters at one temperature of the block runs."""
+    values = {f"vbe_l_{state}": blocks.vbe_l[index, state] for state in range(8)}
+    values.update({f"vbe_r_{state}": blocks.vbe_r[index, state] for state in range(8)})
+    values.update({name: blocks.ratios[name] for name in ("alpha", "cu_ci1", "b", "k")})
+    values.update(blocks.amplifiers)
+    values["vos_cmp"] = blocks.vos_cmp
+    if with_noise:
+        values["noise_in"] = blocks.noise["noise_in"]
+    return values
+
+
+def write_parameters(path, values, comments=()):
+    lines = [f"# {line}" for line in comments]
+    lines += [f"{name:<9} {float(value):.9e}" for name, value in values.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def read_parameters(path):
+    """Parameter file as a dictionary; the model itself is the strict reader."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, value = line.split()
+            values[name] = float(value)
+    return values
+
+
+# ---------------------------------------------------------------------------
+# Model runs
+# ---------------------------------------------------------------------------
+
+def compile_model(folder, length, conversions=1, warmup=32):
+    binary = Path(folder) / f"wetherm_model_{length}x{conversions}.vvp"
+    command = ["iverilog", "-g2012", "-s", "wetherm_model_tb", f"-Pwetherm_model_tb.LENGTH={length}",
+               f"-Pwetherm_model_tb.WARMUP={warmup}", f"-Pwetherm_model_tb.CONVERSIONS={conversions}",
+               "-o", str(binary)] + [str(source) for source in SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError("model did not compile\n" + result.stdout + result.stderr)
+    return binary
+
+
+def run_model(binary, parameter_file, conversions=1, seed=1):
+    """Counts and final x1 residues (V) of the conversions after reset."""
+    result = subprocess.run(["vvp", "-n", str(binary), f"+model={parameter_file}", f"+seed={seed}"],
+                            capture_output=True, text=True)
+    found = re.findall(r"^conversion (\d+) count (\d+) residue (\S+)$", result.stdout, re.M)
+    if result.returncode != 0 or re.search(r"FATAL|ERROR", result.stdout + result.stderr) or len(found) != conversions:
+        raise ModelError(f"model run on {parameter_file} failed (exit {result.returncode})\n"
+                         + result.stdout[-2000:] + result.stderr[-2000:])
+    return [(int(count), float(residue)) for _, count, residue in found]
+
+
+def residue_counts(residue, values):
+    """The first integrator's residue in counts, from the charge balance.
+
+    Over a conversion x1 gathers 2 Cu/C_i1 (alpha dVBE (N - count) -
+    VBE_R count), so N mu = count + x1 C_i1 / (2 Cu (VBE_R + alpha dVBE)).
+    """
+    vbe_l = np.mean([values[f"vbe_l_{state}"] for state in range(8)])
+    vbe_r = np.mean([values[f"vbe_r_{state}"] for state in range(8)])
+    return residue / (2 * values["cu_ci1"] * (vbe_r + values["alpha"] * (vbe_r - vbe_l)))
+
+
+def conversion(folder, temperature_c, length=128, warmup=32):
+    """Block runs at one temperature, then one model conversion from reset.
+
+    Reads the corner and sample from signoff's environment and works in
+    folder. Returns the count and the first integrator's final residue in
+    volts and in counts.
+    """
+    run = setting(folder)
+    blocks = block_runs(run, [temperature_c], with_noise=False)
+    values = parameters(blocks, 0)
+    path = write_parameters(run.folder / f"model_{temperature_c:g}c.txt", values,
+                            [f"block runs at {run.corner or 'the run corner'}, {temperature_c:g} C"])
+    binary = compile_model(run.folder, length, 1, warmup)
+    count, residue = run_model(binary, path)[0]
+    return {"count": count, "residue_v": residue, "residue_counts": residue_counts(residue, values),
+            "parameters": path}
