@@ -13,9 +13,12 @@ tables:
 	$(PYTHON) sizing/gmid.py --process tt --temp 25
 	$(PYTHON) sizing/gmid.py --process ss --temp 125
 
-# decoder polynomial, committed as wetherm/coefficients.py
-fit:
-	$(PYTHON) sizing/fit_temperature.py
+# decoder polynomial from the front end's block runs at tt, committed as
+# wetherm/coefficients.py
+fit: packages
+	rm -rf build/fit
+	signoff sim signoff/wetherm.toml model --corner tt --samples 0 -j 1 --out build/fit
+	$(PYTHON) scripts/fit_decoder.py build/fit/spec/model/tt --run "$(RUN)"
 
 # decoder test streams, committed under tests/cases
 cases:

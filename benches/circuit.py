@@ -278,7 +278,7 @@ def write_stream(path, bits):
 
 def setting():
     """Run folder, supply and drawn alpha, from signoff's environment."""
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT"):
         if not os.environ.get(name):
             raise BenchError(f"{name} is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -302,16 +302,31 @@ def main():
 
     time, waves = read_table(data, PROBES)
     values, bits = figures(time, waves, vdd, alpha)
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
     if values["pointer_errors"]:
         raise BenchError(f"the DEM pointer broke its rule on {values['pointer_errors']} clocks")
     write_stream(folder / "bitstream.txt", bits)
 
+    # model at the same corner and temperature, fed by this run's block runs;
+    # imported here because model.blocks takes its deck helpers from this file
+    from model.blocks import conversion, read_parameters, residue_counts
+    model = conversion(folder, float(os.environ["SIGNOFF_TEMP"]), LENGTH, WARMUP)
+    model_values = read_parameters(model["parameters"])
+    circuit_residue = residue_counts(values["x1_residue_v"], model_values)
+    values.update({
+        "model_count": model["count"],
+        "model_error_counts": abs(values["count"] - model["count"]),
+        "residue_counts": circuit_residue,
+        "model_residue_counts": model["residue_counts"],
+        "residue_difference_counts": (values["count"] + circuit_residue) - (model["count"] + model["residue_counts"]),
+    })
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
 
 if __name__ == "__main__":
+    from model.blocks import ModelError
     try:
         main()
-    except (BenchError, MeasureError) as error:
+    except (BenchError, MeasureError, ModelError) as error:
         print(f"circuit: {error}", file=sys.stderr)
         sys.exit(1)
