@@ -71,5 +71,14 @@ warmup: packages rtl
 	signoff sim signoff/wetherm.toml warmup --corner tt --at temp=25 -j 1 --out build/warmup
 	$(PYTHON) scripts/warmup_check.py build/warmup/spec/warmup/*/command.log
 
+# controller benches in Icarus, in build/logic
+.PHONY: logic flow
+logic:
+	$(PYTHON) benches/logic.py
+
+# controller through the OpenROAD flow, in build/flow (a few minutes)
+flow:
+	$(PYTHON) benches/flow.py
+
 clean:
 	rm -rf build

@@ -43,7 +43,7 @@ def simulate(folder, name, sources, parameters=(), plusargs=()):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/runs/logic/logic")).resolve()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for path in (CONTROLLER, MODEL, PARAMETERS):
         if not path.exists():
