@@ -11,7 +11,7 @@ module wetherm_ctrl_tb;
     localparam int CONVERSIONS = 7;
 
     logic        clk   = 1'b0;
-    logic        rst_n = 1'b0;
+    logic        rst_n;
     logic        start = 1'b0;
     logic        bs;
     logic [7:0]  dem;
@@ -34,6 +34,10 @@ module wetherm_ctrl_tb;
     );
 
     always #500 clk = ~clk;
+
+    // Reset is driven low after a #0 so that the flip-flops already wait on
+    // its falling edge and take their reset values at time 0.
+    initial #0 rst_n = 1'b0;
 
     // -----------------------------------------------------------------------
     // Checks
@@ -70,8 +74,8 @@ module wetherm_ctrl_tb;
     logic        decision;         // bs as the integrators took it
     int          integrated_clocks;
     int          ones;
-    int          conversions_begun;
-    int          conversions_done;
+    int          conversions_begun = 0;
+    int          conversions_done = 0;
     logic [12:0] last_count;
 
     task automatic clear_reference();
@@ -109,6 +113,12 @@ module wetherm_ctrl_tb;
         clear_reference();
     end
 
+    // pointer on every change
+    always @(dem) begin
+        #0.001;
+        check($countones(dem) == 1 && !$isunknown(dem), "DEM pointer one-hot at all times");
+    end
+
     // every clock edge against the reference
     always @(posedge clk) begin
         logic [7:0]  dem_before;
@@ -131,7 +141,6 @@ module wetherm_ctrl_tb;
             edges_checked++;
 
             // pointer
-            check($countones(dem) == 1 && !$isunknown(dem), "DEM pointer one-hot");
             if (step && decision === 1'b0)
                 check(dem === rotate(dem_before), "DEM pointer steps after a 0");
             else
@@ -212,9 +221,6 @@ module wetherm_ctrl_tb;
     endtask
 
     initial begin
-        conversions_begun = 0;
-        conversions_done = 0;
-
         // start held through reset and the warm-up
         start = 1'b1;
         #2000 rst_n = 1'b1;
