@@ -10,8 +10,10 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold  0.05 [get_clocks clk]
 
 # inputs
-# bs is latched by the comparator 3 to 45 ns after ph1 rises, so its earliest
-# change after the edge is taken as 2 ns.
+# bs changes no sooner than the ph1 to ph1c delay plus the comparator's delay
+# after ph1 rises, which is at least 2 ns at the fast corner, and is latched
+# by 45 ns. rst_n is released away from the clock edge and is timed like the
+# other inputs, so its recovery and removal are checked.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {start rst_n bs}]
 set_input_delay -clock clk -max 50 [get_ports {start rst_n bs}]
 set_input_delay -clock clk -min 2  [get_ports {start rst_n bs}]
