@@ -5,6 +5,7 @@
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -46,21 +47,18 @@ def slack(text, name, source):
     return value
 
 
-def routing_drc(work, results):
-    # The router writes its report only when violations remain, so its
-    # metric is read instead and the report is taken as a cross-check.
+def routing_drc(work):
     metrics = work / "logs/sky130hd/wetherm_ctrl/base/5_2_route.json"
-    if not metrics.exists():
-        raise FlowError(f"{metrics} is missing")
+    report = work / "reports/sky130hd/wetherm_ctrl/base/5_route_drc.rpt"
+    for path in (metrics, report):
+        if not path.exists():
+            raise FlowError(f"{path} is missing")
     values = json.loads(metrics.read_text())
     key = "detailedroute__route__drc_errors"
     if key not in values:
         raise FlowError(f"{key} is not in {metrics}")
-    errors = int(values[key])
-    report = work / "reports/sky130hd/wetherm_ctrl/base/5_route_drc.rpt"
-    if report.exists():
-        errors = max(errors, len(re.findall(r"violation type", report.read_text(), re.I)))
-    return errors
+    listed = len(re.findall(r"violation type", report.read_text(), re.I))
+    return max(int(values[key]), listed)
 
 
 def main():
@@ -68,7 +66,11 @@ def main():
         if not os.environ.get(name):
             raise FlowError(f"{name} is not set")
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/flow")).resolve() / "orfs"
-    work.mkdir(parents=True, exist_ok=True)
+
+    # Every run starts from synthesis, because the flow's make does not see
+    # a change of config.mk.
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
 
     # stock flow
     flow_home = Path(os.environ["FLOW_HOME"])
@@ -96,13 +98,13 @@ def main():
             raise FlowError(f"check_setup found a constraint missing; see {log}")
         figures[f"{corner}_setup_slack_ns"] = slack(text, "setup_slack_ns", log)
         figures[f"{corner}_hold_slack_ns"] = slack(text, "hold_slack_ns", log)
+        checks[f"{corner}_electrical_violations"] = figure(text, "electrical_violations", log)
         checks["unrouted_nets"] = figure(text, "unrouted_nets", log)
         checks["antenna_nets"] = figure(text, "antenna_nets", log)
 
-    checks["routing_drc"] = routing_drc(work, results)
-    print(f"routing_drc = {checks['routing_drc']:g}")
-    print(f"antenna_nets = {checks['antenna_nets']:g}")
-    print(f"unrouted_nets = {checks['unrouted_nets']:g}")
+    checks["routing_drc"] = routing_drc(work)
+    for name, value in checks.items():
+        print(f"{name} = {value:g}")
     print(f"violations = {sum(checks.values()):g}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

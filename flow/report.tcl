@@ -13,6 +13,12 @@ puts "setup_slack_ns = [format %.4f [expr {[sta::worst_slack_cmd max] * 1e9}]]"
 puts "hold_slack_ns = [format %.4f [expr {[sta::worst_slack_cmd min] * 1e9}]]"
 check_setup -verbose
 
+# slew and capacitance limits
+# The library sets no fanout limit, and counting fanout without one crashes
+# the timer.
+set electrical [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count]}]
+puts "electrical_violations = $electrical"
+
 # unrouted nets
 set unrouted 0
 foreach net [[ord::get_db_block] getNets] {
