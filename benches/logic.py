@@ -37,8 +37,12 @@ def figure(text, name, log):
 
 def simulate(folder, name, sources, parameters=(), plusargs=()):
     binary = folder / f"{name}.vvp"
-    run(["iverilog", "-g2012", "-o", str(binary), *parameters, *map(str, sources)],
-        folder / f"{name}_compile.log")
+    log = folder / f"{name}_compile.log"
+    text = run(["iverilog", "-g2012", "-o", str(binary), *parameters, *map(str, sources)], log)
+
+    # Icarus can drop a construct it does not support with only a message.
+    if re.search(r"sorry", text, re.I):
+        raise BenchError(f"iverilog left a construct out; see {log}")
     return run(["vvp", "-n", str(binary), *plusargs], folder / f"{name}.log"), folder / f"{name}.log"
 
 
