@@ -194,6 +194,31 @@ The PMOS diode XMPB (4/2) falls in another width bin of the kit's pfet_01v8_lvt 
 
 One circuit run at fast and 25 C stopped with a time reversal in Icarus's d_cosim shim at 0.603 us. The controller's start input came from the digital supply, which crossed its bridge threshold at 0.6 us on the supply ramp, just as ph1 rose. d_cosim cannot step Icarus back when ngspice rejects a time step, and two inputs changing within one step led to it. Start now comes from its own source, and start and the reset release change halfway between clock edges (1.25 us and 2.25 us).
 
+1.36 Reset from time 0 left the controller unknown in Icarus
+-----------------------------------------------------------
+
+A reset declared with an initial value of 0 gives no falling edge, so the controller's flip-flops stayed unknown until the first clock. The controller benches drive rst_n low after a #0, when the flip-flop processes already wait on its edge, and the reset test then sees every output at its reset value from time 0.
+
+1.37 Flow slacks read zero from an unlinked design
+--------------------------------------------------
+
+The first OpenSTA session on the flow's final ODB read Liberty after the database, so the design was not linked to the cells and every slack read 0. Liberty is now read first. sta::worst_slack_cmd returns seconds, so the slack is scaled to ns and refused when it exceeds the period, which is what the timer returns when no path is timed.
+
+1.38 Fanout count stopped OpenROAD
+----------------------------------
+
+sta::max_fanout_violation_count ended OpenROAD with signal 11 on sky130_fd_sc_hd, which sets no fanout limit. The flow's violation count takes slew and capacitance limit violations at both corners, with routing DRC, antenna and unrouted nets.
+
+1.39 A repeating bitstream hid a count slip
+-------------------------------------------
+
+Both integrators are reset before every conversion, so the model's bitstream repeats from one conversion to the next. With 128 clocks, a count that dropped its last decision was never seen. The controller bench also runs 100-clock conversions, where that slip shows.
+
+1.40 Alpha read without the cross-half couplings
+------------------------------------------------
+
+The model's capacitor block run first read alpha from each half's bank to its own input-plate net only. A unit wired to the other half's plate net then counted as a full unit of the right sign, and the planted alpha-bank fault read 12.5 where the circuit takes 12. The run now subtracts each top plate's coupling to the other half's plate nets, which is zero as drawn.
+
 2 Open points
 =============
 
