@@ -34,14 +34,6 @@ COUPLINGS = [
     ("cs2_n", "usn", "lsn"), ("ci2_n", "s2p", "x2n"), ("cff_n", "s2p", "x1p"),
 ]
 
-# Input plates of the two halves move in opposite directions, so a unit
-# wired to the other half's plate net takes charge of the other sign. These
-# pairs read zero in the design as drawn.
-CROSSINGS = [
-    ("alpha_cross_p", "tp", "lan"), ("unit_cross_p", "tp", "lrn"),
-    ("alpha_cross_n", "tn", "lap"), ("unit_cross_n", "tn", "lrp"),
-]
-
 PARAMETER_NAMES = ([f"vbe_l_{state}" for state in range(8)] + [f"vbe_r_{state}" for state in range(8)]
                    + ["alpha", "cu_ci1", "b", "k", "gain1", "gain2", "vos1", "vos2", "vos_cmp"])
 
@@ -198,8 +190,7 @@ def capacitors(run):
         return "0" if name.lower() in ground else name.lower()
 
     nets = sorted({net(name) for instance in instances for name in instance[1:3]} - {"0"})
-    pairs = COUPLINGS + CROSSINGS
-    wanted = {name for _, driven, sensed in pairs for name in (driven, sensed)}
+    wanted = {name for _, driven, sensed in COUPLINGS for name in (driven, sensed)}
     missing = wanted - set(nets)
     if missing:
         raise ModelError(f"modulator capacitors reach no net {sorted(missing)}")
@@ -208,9 +199,9 @@ def capacitors(run):
              for name, first, second, parameters in instances]
     sources = [f"V_{name} {name} 0 dc 0 ac 0" for name in nets]
     runs = []
-    for driven in sorted({driven for _, driven, _ in pairs}):
+    for driven in sorted({driven for _, driven, _ in COUPLINGS}):
         runs += [f"alter v_{driven} acmag = 1", "ac lin 1 1meg 1meg"]
-        for label, source, sensed in pairs:
+        for label, source, sensed in COUPLINGS:
             if source == driven:
                 runs.append(f"let c_{label} = imag(i(v_{sensed}))/(2*pi*1e6)")
                 runs.append(f'echo "coupling {label} $&c_{label}"')
@@ -218,14 +209,12 @@ def capacitors(run):
     path = build(run, "capacitors", {"@CAPACITORS@": "\n".join(lines), "@SOURCES@": "\n".join(sources),
                                      "@RUNS@": "\n".join(runs)})
     text = simulate(run, path)
-    value = {label: echoed(text, rf"^coupling {label} {NUMBER}$", 1)[0] for label, _, _ in pairs}
-    if min(value[label] for label, _, _ in COUPLINGS) < 1e-15:
+    value = {label: echoed(text, rf"^coupling {label} {NUMBER}$", 1)[0] for label, _, _ in COUPLINGS}
+    if min(value.values()) < 1e-15:
         raise ModelError(f"a capacitor pair of the modulator reads below 1 fF: {value}")
 
-    ratio_a = ((value["alpha_p"] - value["alpha_cross_p"]) / value["ci1_p"]
-               + (value["alpha_n"] - value["alpha_cross_n"]) / value["ci1_n"])
-    ratio_u = ((value["unit_p"] - value["unit_cross_p"]) / value["ci1_p"]
-               + (value["unit_n"] - value["unit_cross_n"]) / value["ci1_n"])
+    ratio_a = (value["alpha_p"] / value["ci1_p"] + value["alpha_n"] / value["ci1_n"])
+    ratio_u = (value["unit_p"] / value["ci1_p"] + value["unit_n"] / value["ci1_n"])
     return {
         "alpha": ratio_a / ratio_u,
         "cu_ci1": ratio_u / 2,
