@@ -26,12 +26,15 @@ TEMPERATURES = np.arange(-40, 126, 5)
 BOLTZMANN = 1.380649e-23
 NOISE_TEMPERATURE_C = 25.0
 
-# Nets of the modulator's capacitor pairs: (name, driven net, sensing net)
+# Capacitor paths of the modulator, each seen from its right-plate or
+# summing net: (name, that net, net of the same sign, net of the other
+# sign). The two input or output nets of a pair move in opposite
+# directions, so a capacitor wired to the other one counts negative.
 COUPLINGS = [
-    ("alpha_p", "tp", "lap"), ("unit_p", "tp", "lrp"), ("ci1_p", "s1n", "x1p"),
-    ("alpha_n", "tn", "lan"), ("unit_n", "tn", "lrn"), ("ci1_n", "s1p", "x1n"),
-    ("cs2_p", "usp", "lsp"), ("ci2_p", "s2n", "x2p"), ("cff_p", "s2n", "x1n"),
-    ("cs2_n", "usn", "lsn"), ("ci2_n", "s2p", "x2n"), ("cff_n", "s2p", "x1p"),
+    ("alpha_p", "tp", "lap", "lan"), ("unit_p", "tp", "lrp", "lrn"), ("ci1_p", "s1n", "x1p", "x1n"),
+    ("alpha_n", "tn", "lan", "lap"), ("unit_n", "tn", "lrn", "lrp"), ("ci1_n", "s1p", "x1n", "x1p"),
+    ("cs2_p", "usp", "lsp", "lsn"), ("ci2_p", "s2n", "x2p", "x2n"), ("cff_p", "s2n", "x1n", "x1p"),
+    ("cs2_n", "usn", "lsn", "lsp"), ("ci2_n", "s2p", "x2n", "x2p"), ("cff_n", "s2p", "x1p", "x1n"),
 ]
 
 PARAMETER_NAMES = ([f"vbe_l_{state}" for state in range(8)] + [f"vbe_r_{state}" for state in range(8)]
@@ -147,6 +150,8 @@ def frontend(run, temperatures):
     temperatures = np.atleast_1d(np.asarray(temperatures, dtype=float))
     if np.any(temperatures != np.round(temperatures)) or np.any(np.diff(temperatures) <= 0):
         raise ModelError("the front-end sweep takes rising temperatures in whole degrees")
+    for state in range(8):
+        (run.folder / f"frontend_{state}").unlink(missing_ok=True)
     steps = np.diff(temperatures)
     step = steps.min() if len(steps) else 1.0
     path = build(run, "frontend", {"@TSTART@": f"{temperatures[0]:g}", "@TSTOP@": f"{temperatures[-1]:g}",
@@ -189,39 +194,37 @@ def capacitors(run):
     def net(name):
         return "0" if name.lower() in ground else name.lower()
 
-    nets = sorted({net(name) for instance in instances for name in instance[1:3]} - {"0"})
-    wanted = {name for _, driven, sensed in COUPLINGS for name in (driven, sensed)}
-    missing = wanted - set(nets)
-    if missing:
-        raise ModelError(f"modulator capacitors reach no net {sorted(missing)}")
+    # A net that no capacitor reaches still gets its source and reads zero.
+    wanted = {name for coupling in COUPLINGS for name in coupling[1:]}
+    nets = sorted(({net(name) for instance in instances for name in instance[1:3]} | wanted) - {"0"})
 
     lines = [f"{name} {net(first)} {net(second)} sky130_fd_pr__cap_mim_m3_1 {parameters}"
              for name, first, second, parameters in instances]
     sources = [f"V_{name} {name} 0 dc 0 ac 0" for name in nets]
     runs = []
-    for driven in sorted({driven for _, driven, _ in COUPLINGS}):
+    for driven in sorted({coupling[1] for coupling in COUPLINGS}):
         runs += [f"alter v_{driven} acmag = 1", "ac lin 1 1meg 1meg"]
-        for label, source, sensed in COUPLINGS:
+        for label, source, same, other in COUPLINGS:
             if source == driven:
-                runs.append(f"let c_{label} = imag(i(v_{sensed}))/(2*pi*1e6)")
+                runs.append(f"let c_{label} = imag(i(v_{same}) - i(v_{other}))/(2*pi*1e6)")
                 runs.append(f'echo "coupling {label} $&c_{label}"')
         runs += [f"alter v_{driven} acmag = 0", "destroy all"]
     path = build(run, "capacitors", {"@CAPACITORS@": "\n".join(lines), "@SOURCES@": "\n".join(sources),
                                      "@RUNS@": "\n".join(runs)})
     text = simulate(run, path)
-    value = {label: echoed(text, rf"^coupling {label} {NUMBER}$", 1)[0] for label, _, _ in COUPLINGS}
-    if min(value.values()) < 1e-15:
-        raise ModelError(f"a capacitor pair of the modulator reads below 1 fF: {value}")
+    value = {coupling[0]: echoed(text, rf"^coupling {coupling[0]} {NUMBER}$", 1)[0] for coupling in COUPLINGS}
+    divisors = ("unit_p", "unit_n", "ci1_p", "ci1_n", "ci2_p", "ci2_n")
+    if min(value[name] for name in divisors) < 1e-15:
+        raise ModelError(f"a unit or integrating capacitor of the modulator reads below 1 fF: {value}")
 
     ratio_a = (value["alpha_p"] / value["ci1_p"] + value["alpha_n"] / value["ci1_n"])
     ratio_u = (value["unit_p"] / value["ci1_p"] + value["unit_n"] / value["ci1_n"])
     return {
-        "alpha": ratio_a / ratio_u,
-        "cu_ci1": ratio_u / 2,
-        "b": (value["cs2_p"] / value["ci2_p"] + value["cs2_n"] / value["ci2_n"]) / 2,
-        # C_ff from x1n reaches s2n, the summing node of C_i2 to x2p
-        "k": (value["cff_p"] / value["ci2_p"] + value["cff_n"] / value["ci2_n"]) / 2,
-        "unit_f": (value["unit_p"] + value["unit_n"]) / 2,
+        "alpha": float(ratio_a / ratio_u),
+        "cu_ci1": float(ratio_u / 2),
+        "b": float((value["cs2_p"] / value["ci2_p"] + value["cs2_n"] / value["ci2_n"]) / 2),
+        "k": float((value["cff_p"] / value["ci2_p"] + value["cff_n"] / value["ci2_n"]) / 2),
+        "unit_f": float((value["unit_p"] + value["unit_n"]) / 2),
     }
 
 
@@ -384,5 +387,5 @@ def conversion(folder, temperature_c, length=128, warmup=32):
                             [f"block runs at {run.corner or 'the run corner'}, {temperature_c:g} C"])
     binary = compile_model(run.folder, length, 1, warmup)
     count, residue = run_model(binary, path)[0]
-    return {"count": count, "residue_v": residue, "residue_counts": residue_counts(residue, values),
+    return {"count": count, "residue_v": residue, "residue_counts": float(residue_counts(residue, values)),
             "parameters": path}
