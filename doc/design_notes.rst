@@ -217,7 +217,7 @@ Both integrators are reset before every conversion, so the model's bitstream rep
 1.40 Alpha read without the cross-half couplings
 ------------------------------------------------
 
-The model's capacitor block run first read alpha from each half's bank to its own input-plate net only. A unit wired to the other half's plate net then counted as a full unit of the right sign, and the planted alpha-bank fault read 12.5 where the circuit takes 12. The run now subtracts each top plate's coupling to the other half's plate nets, which is zero as drawn.
+The model's capacitor block run first read alpha from each half's bank to its own input-plate net only. A unit wired to the other half's plate net then counted as a full unit of the right sign, and the planted alpha-bank fault read 12.5 where the circuit takes 12. Each path is now read from its right-plate or summing net to both nets of the opposite pair, and the coupling to the net that moves the other way counts negative. It is zero as drawn.
 
 2 Open points
 =============
