@@ -47,7 +47,6 @@ XMOD  vdd 0 vbe_l vbe_r iota1 iota2 int_rst ph1 ph1_b ph1c ph1s ph1s_b
 
 .control
 let alpha  = 13                    $ drawn alpha of the modulator
-let ratio1 = 8.2                   $ C_i1 / Cu
 let nclk   = 128
 let first  = 4                     $ first counted clock, the one that releases the integrators
 
@@ -88,6 +87,11 @@ let mu_expected = alpha*dvbe/(vber + alpha*dvbe)
 echo "mu_expected = $&mu_expected"
 let count_expected = mu_expected*nclk
 echo "count_expected = $&count_expected"
+
+* C_i1/Cu from the instances, because the kit's plate widening makes it
+* 8.00 at cap high and 8.41 at cap low.
+let ratio1 = @c.xmod.xci1p.c1[capacitance]/@c.xmod.xcrp0.c1[capacitance]
+echo "ratio1 = $&ratio1"
 
 let t0 = first*1u + 400n
 let t1 = (first + nclk)*1u + 300n
