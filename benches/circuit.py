@@ -26,6 +26,12 @@ WARMUP = 32
 RESET_RELEASE_US = 2.25
 START_US = 1.25
 
+# The emitters are read this long before each right-plate edge. The edge
+# itself couples through the right-plate switches and the sampling banks
+# and dips the emitters by 2 to 5 mV at its midpoint, after the charge has
+# been taken.
+EMITTER_LEAD_S = 5e-9
+
 # Nets written by ngspice, in this order after time
 COUNT_BITS = [f"count{index}" for index in range(13)]
 PROBES = ["bs", "ph1", "xana.ph1c", "xana.ph2", "xana.vbe_l", "xana.vbe_r",
@@ -226,7 +232,7 @@ def figures(time, waves, vdd, alpha, conversion=0):
     if counted != int(bits.sum()):
         raise BenchError(f"controller count {counted} differs from the {int(bits.sum())} ones read on bs")
 
-    # emitters at the instants the right plates open: end of ph1 and end of ph2
+    # emitters just before the right plates open: end of ph1 and end of ph2
     ph1_ends = crossings(time, waves["ph1"], half, rising=False)
     ph2_ends = crossings(time, waves["xana.ph2"], half, rising=False)
     first = [ph1_ends[(ph1_ends > start) & (ph1_ends < stop)] for start, stop in zip(clock_starts, read_edges)]
@@ -235,8 +241,9 @@ def figures(time, waves, vdd, alpha, conversion=0):
         raise BenchError("a conversion clock has not exactly one end of ph1 and one of ph2")
     first = np.array([found[0] for found in first])
     second = np.array([found[0] for found in second])
-    vbe_l = (sample_at(time, waves["xana.vbe_l"], first) + sample_at(time, waves["xana.vbe_l"], second)) / 2
-    vbe_r = (sample_at(time, waves["xana.vbe_r"], first) + sample_at(time, waves["xana.vbe_r"], second)) / 2
+    before_first, before_second = first - EMITTER_LEAD_S, second - EMITTER_LEAD_S
+    vbe_l = (sample_at(time, waves["xana.vbe_l"], before_first) + sample_at(time, waves["xana.vbe_l"], before_second)) / 2
+    vbe_r = (sample_at(time, waves["xana.vbe_r"], before_first) + sample_at(time, waves["xana.vbe_r"], before_second)) / 2
     ideal = ideal_count(bits, vbe_r - vbe_l, vbe_r, alpha)
 
     # integrator states

@@ -150,3 +150,25 @@ def test_average_of_a_pulse_train():
     value = np.where((time % 1e-6) < 0.25e-6, 8e-6, 0.0)
     assert average(time, value, 0, 4e-6) == pytest.approx(2e-6, rel=2e-3)
     assert average(time, value, 0, 0.25e-6) == pytest.approx(8e-6, rel=1e-3)
+
+
+def test_ideal_count_reads_emitters_before_the_plate_edge():
+    # The right-plate edge dips each emitter that carries a bank, after the
+    # charge is taken: VBE_L by 3.6 mV only in clocks with bs = 0, VBE_R by
+    # 2.5 mV in every clock. A reading 5 ns before the edge is exact; one at
+    # the edge midpoint reads dVBE high and VBE low.
+    period, step = 1e-6, 0.25e-9
+    bits = np.array([0, 1] * 64)
+    time = np.arange(0, 128 * period, step)
+    clock = np.minimum((time // period).astype(int), 127)
+    phase = time % period
+    dip = np.exp(-np.clip(phase - 500e-9, 0, None) / 2e-9) * (phase >= 500e-9)
+    vbe_r = 0.65 - 0.0025 * dip
+    vbe_l = 0.60 - 0.0036 * dip * (bits[clock] == 0)
+    edges = np.arange(128) * period + 500e-9
+    exact = ideal_count(bits, np.full(128, 0.05), np.full(128, 0.65), 13)
+    before = edges - 5e-9
+    held = ideal_count(bits, sample_at(time, vbe_r - vbe_l, before), sample_at(time, vbe_r, before), 13)
+    middle = ideal_count(bits, sample_at(time, vbe_r - vbe_l, edges), sample_at(time, vbe_r, edges), 13)
+    assert abs(held - exact) < 0.01
+    assert middle - exact > 0.5
