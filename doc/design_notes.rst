@@ -219,6 +219,41 @@ Both integrators are reset before every conversion, so the model's bitstream rep
 
 The model's capacitor block run first read alpha from each half's bank to its own input-plate net only. A unit wired to the other half's plate net then counted as a full unit of the right sign, and the planted alpha-bank fault read 12.5 where the circuit takes 12. Each path is now read from its right-plate or summing net to both nets of the opposite pair, and the coupling to the net that moves the other way counts negative. It is zero as drawn.
 
+1.41 Ideal count read inside the right-plate edge
+-------------------------------------------------
+
+The circuit bench read VBE_L and VBE_R at the midpoint of the falling ph1 and ph2 edges. By then the right-plate switches are off, and the edge couples through them and the sampling banks to dip every emitter that holds a bank by 2 to 4 mV, without moving any charge. Q_L carries the alpha bank only in clocks with bs = 0, so the reading raised ΔVBE by about 1.4 mV and lowered VBE_R by about 3 mV, and every ideal count sat 0.7 to 1.1 counts above the charge actually taken. The emitters are now read 5 ns before each edge, where the reading does not change from 1 to 50 ns. With that reading the residue-corrected count matched the charge taken within 0.005 count at tt (-40, 25 and 125 C), at slow and fast (25 C) and after a 10 ms supply ramp, from the saved waves of circuit runs at 90ea92d's parent.
+
+1.42 C_i1/Cu follows the capacitor corner
+-----------------------------------------
+
+The kit widens every MIM plate by 0.15 um at typical, 0.245 um at cap high and 0.055 um at cap low, so C_i1/Cu is 8.20 at tt, 8.00 at slow and 8.41 at fast. The loop bench read a fixed 8.2, which is off by up to 0.015 count in its residue correction. It now reads the ratio from the capacitor instances, and the model takes it from its capacitor block run.
+
+1.43 Bias core sweeps slow in the HSPICE compatibility mode
+-----------------------------------------------------------
+
+Under the start-up file's ngbehavior=hsa, every point of a temperature sweep of the bias core fell back on gmin stepping, and the model's front-end sweep took 60 s. Without the mode it converges from point to point in about 7 s, with the nominal emitter voltages equal within 1e-10 V. The model's front-end deck runs without the mode. Over 15 seeds at tt, a pnp_05v5 pair at equal currents gave the same ΔVBE draws in both modes (sigma 0.107 mV), and an nfet_01v8 pair the same current spread (sigma 9.7% and 10.3%) from different draws.
+
+1.44 Emitter voltages depended on the sweep step
+------------------------------------------------
+
+With default tolerances VBE at 125 C moved by up to 40 uV between 1 C and 5 C sweep steps, about 0.2 C of reading. With reltol=1e-6, vntol=1e-9 and abstol=1e-15 the two agree within 0.1 uV.
+
+1.45 OTA2 servo rang with 0.2 pF in the model's gain deck
+---------------------------------------------------------
+
+With 0.2 pF per side, OTA2 in the model's two-OTA gain deck read 398 or 109 V/V depending on the time step. With 0.6 pF per side, as OTA1 carries, both OTAs read 77.15 dB at tt.
+
+1.46 Repeated conversions at one point hide quantisation
+--------------------------------------------------------
+
+Twenty 4096-clock model conversions at exactly 25 C gave the same count, so their spread read 0 C. The resolution run spreads its readings over 24.05 to 25.95 C and adds the quantisation and the noise in power.
+
+1.47 PNP mismatch is not PTAT in the kit
+----------------------------------------
+
+pnp_05v5 ties XTI to the same draw as IS, so a mismatch between Q_L and Q_R gives a ΔVBE error of the form a·T + b·T·ln(T/303 K), which the 25 C trim cannot remove. It leaves up to about ±1 C of trimmed error, which misses the stretch bound of ±1.0 C. With the nominal front end in place of each sample's, the trimmed error at tt falls to 0 to 0.30 C. Swapping the roles of Q_L and Q_R in a second DEM level, or repeated PNP units per branch in common centroid, would remove it.
+
 2 Open points
 =============
 
