@@ -222,7 +222,7 @@ The model's capacitor block run first read alpha from each half's bank to its ow
 1.41 Ideal count read inside the right-plate edge
 -------------------------------------------------
 
-The circuit bench read VBE_L and VBE_R at the midpoint of the falling ph1 and ph2 edges. By then the right-plate switches are off, and the edge couples through them and the sampling banks to dip every emitter that holds a bank by 2 to 4 mV, without moving any charge. Q_L carries the alpha bank only in clocks with bs = 0, so the reading raised ΔVBE by about 1.4 mV and lowered VBE_R by about 3 mV, and every ideal count sat 0.7 to 1.1 counts above the charge actually taken. The emitters are now read 5 ns before each edge, where the reading does not change from 1 to 50 ns. With that reading the residue-corrected count matched the charge taken within 0.005 count at tt (-40, 25 and 125 C), at slow and fast (25 C) and after a 10 ms supply ramp, from the saved waves of circuit runs at 90ea92d's parent.
+The circuit bench read VBE_L and VBE_R at the midpoint of the falling ph1 and ph2 edges. By then the right-plate switches are off, and the edge couples through them and the sampling banks to dip every emitter that holds a bank by 2 to 4 mV, without moving any charge. Q_L carries the alpha bank only in clocks with bs = 0, so the reading raised ΔVBE by about 1.4 mV and lowered VBE_R by about 3 mV, and every ideal count sat 0.7 to 1.1 counts above the charge actually taken. The emitters are now read 5 ns before each edge, where the reading does not change from 1 to 50 ns. With that reading the residue-corrected count matched the charge taken within 0.005 count at tt (-40, 25 and 125 C), at slow and fast (25 C) and after a 10 ms supply ramp, re-read from the saved waves of circuit runs at e533095.
 
 1.42 C_i1/Cu follows the capacitor corner
 -----------------------------------------
@@ -252,7 +252,7 @@ Twenty 4096-clock model conversions at exactly 25 C gave the same count, so thei
 1.47 PNP mismatch is not PTAT in the kit
 ----------------------------------------
 
-pnp_05v5 ties XTI to the same draw as IS, so a mismatch between Q_L and Q_R gives a ΔVBE error of the form a·T + b·T·ln(T/303 K), which the 25 C trim cannot remove. It leaves up to about ±1 C of trimmed error, which misses the stretch bound of ±1.0 C. With the nominal front end in place of each sample's, the trimmed error at tt falls to 0 to 0.30 C. Swapping the roles of Q_L and Q_R in a second DEM level, or repeated PNP units per branch in common centroid, would remove it.
+pnp_05v5 ties XTI to the same draw as IS, so a mismatch between Q_L and Q_R gives a ΔVBE error of the form a·T + b·T·ln(T/303 K), which the 25 C trim cannot remove. Its trimmed error, as mean ± 3σ over 30 samples, misses the stretch bound of ±1.0 C while it meets the binding ±2.5 C (datasheet, section 5). With the nominal front end in place of each sample's, the trimmed error at tt falls to 0 to 0.30 C. Swapping the roles of Q_L and Q_R in a second DEM level, or repeated PNP units per branch in common centroid, would remove it.
 
 2 Open points
 =============
