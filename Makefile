@@ -51,12 +51,10 @@ signoff: layout
 packages:
 	$(PYTHON) -m pip install --quiet numpy scipy pytest gdstk
 
-# one 128-clock conversion of the whole circuit at tt, 1.8 V and 25 C
-# signoff sim exits non-zero while the agreement row waits for the model, so
-# its status is ignored here. The bench writes the bitstream only after a
-# clean run, and the decoder fails when it is missing.
+# one 128-clock conversion of the whole circuit at tt, 1.8 V and 25 C, with
+# the model beside it
 conversion: packages
-	-signoff sim signoff/wetherm.toml circuit --corner tt --at temp=25 -j 1 --out build/conversion
+	signoff sim signoff/wetherm.toml circuit --corner tt --at temp=25 -j 1 --out build/conversion
 	$(PYTHON) -m wetherm --expect 25 build/conversion/spec/circuit/*/bitstream.txt
 
 # each block's shortest bench at the crossings, tabled in doc/crossings.rst;
