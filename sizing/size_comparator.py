@@ -13,6 +13,12 @@ threshold mismatch to the latch's, divided by the preamplifier gain
 (gm/ID of the pair times the latch NMOS threshold, the drop of dp and dn
 before the latch conducts). The delay is the integration of dp and xp
 followed by regeneration from a 1 mV input.
+
+Both estimates are deliberately coarse. The latch term divides the PMOS
+mismatch by the first phase's gain alone, so it is an upper bound, and
+the delay leaves out the clock edge and the latch gates. At tt the
+comparator bench reads an offset sigma of 0.89 mV over 20 samples where
+this script gives 1.83 mV, and a delay of 2.18 ns where it gives 0.93 ns.
 """
 import argparse
 import math
@@ -29,6 +35,9 @@ import gmid
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "circuits" / "wetherm_comparator.sp"
+
+# kit cells use hvt PMOS, which the stock tables leave out
+gmid.DEVICES.setdefault("pfet_01v8_hvt", {"polarity": -1, "min_l": 0.15})
 
 # ---------------------------------------------------------------------------
 # Budgets
@@ -72,9 +81,8 @@ DRAWN = {
 }
 MATCHED = (("XM1", "XM2"), ("XM3", "XM4"), ("XM5", "XM6"))
 
-# buf_1 input devices of the kit cell; its PMOS is hvt, read from the
-# pfet_01v8 table
-BUFFER_INPUT = (("nfet_01v8", 0.52, 0.15), ("pfet_01v8", 0.79, 0.15))
+# buf_1 input devices, from the kit cell's netlist
+BUFFER_INPUT = (("nfet_01v8", 0.52, 0.15), ("pfet_01v8_hvt", 0.79, 0.15))
 
 # sigma(VT) of one device times sqrt(W L), in V um (sw_mm_vth0_*)
 PELGROM = {
@@ -95,6 +103,8 @@ JUNCTION_EDGE = 0.24e-15        # F/um
 
 def read_subckt(path):
     """Devices of the first .subckt in a SPICE file: name -> model and parameters."""
+    if not Path(path).is_file():
+        sys.exit(f"netlist {path} not found")
     lines = []
     for raw in Path(path).read_text().splitlines():
         text = raw.split("$")[0].rstrip()

@@ -19,6 +19,10 @@ intervals at tt near the timing plan (ph1 10.45 ns after CLK, ph1c
 3.09 ns after ph1, ph1s 60.39 ns after CLK, ph2d 1.22 ns behind ph2).
 The readers switch near 0.4 VDD rather than VDD/2, so a rising ramp
 reaches the threshold in about 60% of the time of a falling one.
+
+The stage estimates follow the phases bench to within about 15%. At the
+fast corner the bench reads ph1c 2.18 ns after ph1 where this script
+gives 2.47 ns, so the ph1c hold check there has less margin than printed.
 """
 import argparse
 import math
@@ -36,9 +40,6 @@ from size_comparator import check_drawn, junction, read_subckt, table_point
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "circuits" / "wetherm_phases.sp"
-
-# inv_1 pull-up is hvt, which the stock tables leave out
-gmid.DEVICES.setdefault("pfet_01v8_hvt", {"polarity": -1, "min_l": 0.15})
 
 # ---------------------------------------------------------------------------
 # Budgets
