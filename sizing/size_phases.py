@@ -11,8 +11,8 @@ are measured in ngspice at each corner. Driver resistance, gate loads,
 the reader's switching threshold and the current that moves its output
 come from the gm/ID tables. A stage delay is the ramp to the reader's
 threshold plus the time the reader takes to swing its load by half the
-supply. The kit gates around each stage add to every interval, so the
-lower bounds hold with them, and the upper bounds carry an allowance.
+supply. The kit gates around each stage are left out, and the upper
+bounds carry an allowance for them.
 
 The resistors and capacitors were chosen on the phases bench to put the
 intervals at tt near the timing plan (ph1 10.45 ns after CLK, ph1c
@@ -20,9 +20,12 @@ intervals at tt near the timing plan (ph1 10.45 ns after CLK, ph1c
 The readers switch near 0.4 VDD rather than VDD/2, so a rising ramp
 reaches the threshold in about 60% of the time of a falling one.
 
-The stage estimates follow the phases bench to within about 15%. At the
-fast corner the bench reads ph1c 2.18 ns after ph1 where this script
-gives 2.47 ns, so the ph1c hold check there has less margin than printed.
+Against the phases bench at tt, slow and fast, the ph1c and ph1s
+estimates are within 13% and the ph2d lag within 19%. The gap estimates
+fall 9 to 40% short, because the bench also counts the kit gates in those
+paths. At the fast corner the bench reads ph1c 2.18 ns after ph1 and
+ph2d 0.96 ns behind ph2 where this script gives 2.47 ns and 1.14 ns, so
+those two checks have less margin there than printed.
 """
 import argparse
 import math
