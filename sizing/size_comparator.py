@@ -45,10 +45,11 @@ gmid.DEVICES.setdefault("pfet_01v8_hvt", {"polarity": -1, "min_l": 0.15})
 
 # name, process, supply (V), temperature (C)
 CORNERS = [
-    ("tt",        "tt", 1.80,  25),
-    ("slow",      "ss", 1.62, -40),
-    ("slow hot",  "ss", 1.62, 125),
-    ("fast",      "ff", 1.98, 125),
+    ("tt",         "tt", 1.80,  25),
+    ("slow",       "ss", 1.62, -40),
+    ("fast",       "ff", 1.98, 125),
+    ("ss_hot",     "ss", 1.62, 125),
+    ("ff_hot_low", "ff", 1.62, 125),
 ]
 
 OFFSET_LIMIT     = 10e-3        # 3 sigma, comparator offset target
@@ -63,9 +64,9 @@ CURRENT_BUDGET   = 1e-6         # a tenth of the comparator, phases and drivers 
 # Drawn sizes
 # ---------------------------------------------------------------------------
 
-# The tail was sized on the comparator bench, not from the tables: a
-# 4/0.15 tail gave an offset sigma of 4.8 mV (latch mismatch dominated),
-# and 1/0.5 with the 16/1 pair gives 0.9 mV.
+# The tail was sized on the comparator bench, not from the tables. A
+# 4/0.15 tail with an lvt 8/1 pair gave an offset sigma of 4.8 mV, set by
+# the latch, and 1/0.5 with the core 16/1 pair gives 0.89 mV at tt.
 DRAWN = {
     "XMT":  ("nfet_01v8", 1.0,  0.5),
     "XM1":  ("nfet_01v8", 16.0, 1.0),
