@@ -14,11 +14,20 @@ threshold mismatch to the latch's, divided by the preamplifier gain
 before the latch conducts). The delay is the integration of dp and xp
 followed by regeneration from a 1 mV input.
 
-Both estimates are deliberately coarse. The latch term divides the PMOS
-mismatch by the first phase's gain alone, so it is an upper bound, and
-the delay leaves out the clock edge and the latch gates. At tt the
-comparator bench reads an offset sigma of 0.89 mV over 20 samples where
-this script gives 1.83 mV, and a delay of 2.18 ns where it gives 0.93 ns.
+The estimates are deliberately coarse. The latch term divides the PMOS
+mismatch by the first phase's gain alone, so it is an upper bound. The
+delay leaves out the clock edge and the latch gates, and the switching
+current leaves out leakage. Against the comparator bench (20 samples at
+each corner) they compare as follows.
+
+    corner   offset sigma mV     delay ns         current uA
+             bench   script      bench   script   bench   script
+    tt       0.89    1.83        2.18    0.93     0.18    0.10
+    slow     0.85    1.50        3.91    1.66     0.15    0.09
+    fast     1.01    2.44        1.70    0.68     0.62    0.12
+
+The delay checks keep a factor of eight over the bench, and leakage sets
+the current at the fast corner.
 """
 import argparse
 import math
