@@ -17,12 +17,12 @@ followed by regeneration from a 1 mV input.
 The estimates are deliberately coarse. The latch term divides the PMOS
 mismatch by the first phase's gain alone, so it is an upper bound. The
 delay leaves out the clock edge and the latch gates, and the switching
-current leaves out leakage. Against the comparator bench (20 samples at
-each corner) they compare as follows.
+current leaves out leakage. Against the comparator bench (largest of 20
+samples at each corner, sigma of the offset) they compare as follows.
 
     corner   offset sigma mV     delay ns         current uA
              bench   script      bench   script   bench   script
-    tt       0.89    1.83        2.18    0.93     0.18    0.10
+    tt       0.89    1.83        2.20    0.93     0.18    0.10
     slow     0.85    1.50        3.91    1.66     0.15    0.09
     fast     1.01    2.44        1.70    0.68     0.62    0.12
 
