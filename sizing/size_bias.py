@@ -5,21 +5,24 @@
 
     python3 sizing/size_bias.py [--netlist circuits/wetherm_bias.sp]
 
-I_B, R_Z and the emitter voltages come from one ngspice run of the kit's
-res_high_po and pnp_05v5 devices at each corner. Every MOSFET is then read
+I_B, R_Z, the emitter voltages and the start-up pull-up current come from one
+ngspice run of the kit's devices at each corner. Every other MOSFET is read
 from the gm/ID tables at the current that I_B sets. The script stops when a
 checked device differs from the netlist, and exits non-zero when a check fails.
 
-The tables stop at L = 4 um. A longer device is read at L = 4 um with its
-width scaled by 4/L, which holds for long channels where the current follows
-W/L. Its gm/gds is then that of an L = 4 um device, a lower bound. The tables
-are swept at |VDS| = 0.6 V and VSB = 0, so the threshold shift of a device
-whose source sits above its body is taken from the kit run.
+The tables stop at L = 4 um, so a longer device is read at L = 4 um with its
+width scaled by 4/L. Its gm/gds is then a lower bound. The tables are swept
+at |VDS| = 0.6 V and VSB = 0, and the kit run gives the threshold rise of the
+devices whose source sits off their body. Narrow devices are read from the
+5 um tables, which puts pcas about 0.14 V low at ff and 125 C against an
+operating point of the core, so the cascode headroom there is understated.
+The eight-piece pull-up stack is simulated whole for the same reason.
 
-The 30 x 30 um Miller capacitor and the 290 kOhm nulling resistor were set by
-the bias_loop bench (phase margin 67 to 72 degrees at tt, slow and fast). The
-script only checks that the zero stays in the left half-plane below the
-op-amp's own unity-gain frequency.
+Some sizes were set by benches rather than by these tables. The 30 x 30 um
+Miller capacitor, the 290 kOhm nulling resistor and the output stage at
+2 I_B were set by bias_loop (phase margin 67 to 72 degrees at tt, slow and
+fast). The 4/8 unit sources and XMPC at l = 12 um were set by the dem bench
+(worst of 40 seeds 0.066% at slow).
 """
 
 import argparse
@@ -57,8 +60,6 @@ IB_TOLERANCE   = 0.1
 LEAK_LIMIT     = 1e-3           # start-up leakage into the core, share of I_B
 RELEASE_LIMIT  = 0.5            # pull-up against the sensed core current
 TRIMMED_BUDGET = 0.2            # bias op-amp offset through VBE, C at 3 sigma
-MIM_CA         = 2e-15          # F/um2 of cap_mim_m3_1, nominal
-MIM_DW         = 0.15           # um added to each side, nominal
 
 # sigma(VT) of one device times sqrt(W L), in V um (sw_mm_vth0_* of the kit)
 PELGROM = {
@@ -174,20 +175,18 @@ def check_drawn(path, name, devices, passives=None, bipolar=()):
 
 
 # ---------------------------------------------------------------------------
-# Kit run: R_B, R_Z and emitters
+# Kit run
 # ---------------------------------------------------------------------------
 
 def header(process, passives):
     """Model includes of one corner, as the sign-off runs write them."""
     kit = gmid.library().parent
-    res = {"nom": "nom", "high": "high", "low": "low"}[passives]
-    cap = res
     pair = "res_typical__cap_typical" if passives == "nom" else f"res_{passives}__cap_{passives}"
     lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1",
              f".include {kit}/continuous/parameters_fet_{process}.spice",
-             f".include {kit}/continuous/parameters_res_{res}.spice",
-             f".include {kit}/continuous/parameters_cap_{cap}.spice"]
+             f".include {kit}/continuous/parameters_res_{passives}.spice",
+             f".include {kit}/continuous/parameters_cap_{passives}.spice"]
     lines += [f".include {kit}/continuous/models_{part}.spice"
               for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
     lines += [f".include {kit}/corners/{process}.spice",
@@ -198,15 +197,15 @@ def header(process, passives):
 
 # devices whose threshold rise with source-body voltage the tables lack
 BODY = {
-    "switch": ("nfet_01v8_lvt", 0.42, 0.15),
-    "pair":   ("nfet_01v8_lvt", 16.0, 1.0),
-    "cascode": ("pfet_01v8_lvt", 2.0, 0.5),
+    "switch":  ("nfet_01v8_lvt", 0.42, 0.15),
+    "pair":    ("nfet_01v8_lvt", 16.0, 1.0),
+    "cascode": ("pfet_01v8_lvt", 2.0,  0.5),
 }
 BODY_LEVELS = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
 
 
-def kit_run(process, passives, temp, body=True):
-    """I_B = VT ln 8 / R_B, R_Z, VBE at I_B and 7 I_B, and threshold rise with VSB."""
+def kit_run(process, passives, temp, vdd=1.8, body=True):
+    """I_B = VT ln 8 / R_B, R_Z, VBE at I_B and 7 I_B, start-up pull-up, threshold rise with VSB."""
     vt = BOLTZMANN_Q * (temp + 273.15)
     lines = [f"kit devices at {process}, {temp} C, res {passives}"] + header(process, passives) + [
         f".temp {temp}",
@@ -214,7 +213,13 @@ def kit_run(process, passives, temp, body=True):
         "VRZ rz 0 1", "XRZ rz 0 0 sky130_fd_pr__res_high_po w=0.35 l=300",
         "IL 0 el 1u", "IR 0 er 7u",
         f"XQL 0 0 el sky130_fd_pr__{PNP}", f"XQR 0 0 er sky130_fd_pr__{PNP}",
-        "VTOP top 0 1.8", "VSRC src 0 0", "VGATE gate 0 0.6", "VPSRC psrc 0 1.8", "VPGATE pgate 0 1.2"]
+        "VTOP top 0 1.8", "VSRC src 0 0", "VGATE gate 0 0.6", "VPSRC psrc 0 1.8", "VPGATE pgate 0 1.2",
+        f"VSUP sup 0 {vdd}", "VSX sx 0 0.05"]
+    stack = ["sx"] + [f"su{index}" for index in range(1, len(PULL_UP))] + ["sup"]
+    for index, instance in enumerate(PULL_UP):
+        model, width, length, _ = DEVICES[instance]
+        lines.append(f"{instance} {stack[index]} 0 {stack[index + 1]} sup sky130_fd_pr__{model} "
+                     f"w={width} l={length} {gmid.junctions(width)}")
     for label, (device, width, length) in BODY.items() if body else ():
         junction = gmid.junctions(width)
         if device.startswith("n"):
@@ -225,7 +230,7 @@ def kit_run(process, passives, temp, body=True):
               f"let ib = {vt * math.log(8):.9g}*abs(i(vrb))", "let i7 = 7*ib",
               "let rz = 1/abs(i(vrz))", 'echo "rb $&ib $&rz"',
               "alter il dc=$&ib", "alter ir dc=$&i7", "op",
-              "let vbl = v(el)", "let vbr = v(er)", 'echo "vbe $&vbl $&vbr"']
+              "let vbl = v(el)", "let vbr = v(er)", "let pull = abs(i(vsx))", 'echo "vbe $&vbl $&vbr $&pull"']
     for level in BODY_LEVELS if body else ():
         lines += [f"alter vsrc dc={level}", f"alter vgate dc={level + 0.6}",
                   f"alter vpsrc dc={1.8 - level}", f"alter vpgate dc={1.2 - level}", "op"]
@@ -238,7 +243,7 @@ def kit_run(process, passives, temp, body=True):
         deck.write_text("\n".join(lines) + "\n")
         result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
     bias = re.findall(r"^rb (\S+) (\S+)", result.stdout, re.M)
-    vbe = re.findall(r"^vbe (\S+) (\S+)", result.stdout, re.M)
+    vbe = re.findall(r"^vbe (\S+) (\S+) (\S+)", result.stdout, re.M)
     vth = re.findall(r"^vth (\S+) (\S+) (\S+)", result.stdout, re.M)
     expected = len(BODY_LEVELS) * len(BODY) if body else 0
     if result.returncode != 0 or len(bias) != 1 or len(vbe) != 1 or len(vth) != expected:
@@ -248,7 +253,7 @@ def kit_run(process, passives, temp, body=True):
         levels = np.array([[float(level), float(value)] for name, level, value in vth if name == label])
         shifts[label] = np.column_stack([levels[:, 0], levels[:, 1] - levels[0, 1]])
     return {"ib": float(bias[0][0]), "rz": float(bias[0][1]),
-            "vbe_l": float(vbe[0][0]), "vbe_r": float(vbe[0][1]), "body": shifts}
+            "vbe_l": float(vbe[0][0]), "vbe_r": float(vbe[0][1]), "pull_up": float(vbe[0][2]), "body": shifts}
 
 
 def body_shift(kit, label, source):
@@ -310,7 +315,7 @@ def mismatch(device, width, length):
 
 def operating_point(corner, kit=None):
     name, process, vdd, temp, passives = corner
-    kit = kit or kit_run(process, passives, temp)
+    kit = kit or kit_run(process, passives, temp, vdd)
     ib = kit["ib"]
     points = {}
     for instance, (device, width, length, ratio) in DEVICES.items():
@@ -427,12 +432,12 @@ def check_corner(op, checks):
     margin = kit["rz"] - 1 / second - 1 / first
     checks.add(name, "R_Z - 1/gm6 - 1/gm1", f"{margin / 1e3:.0f} kOhm", "> 0", margin > 0)
 
-    # start-up pull-up: eight l = 8 um pieces act as one 0.42/64 device
-    pull_up = at_voltage("pfet_01v8", 0.42, 8.0 * len(PULL_UP), vdd, process, temp)
-    share = pull_up["id"] / ib
+    # start-up pull-up against the sensed core current
+    pull_up = kit["pull_up"]
+    share = pull_up / ib
     checks.add(name, "pull-up / sensed I_B", f"{share:.3f}", f"<= {RELEASE_LIMIT}", share <= RELEASE_LIMIT)
     sense_off = at_voltage("nfet_01v8", 2.0, 2.0, 0.0, process, temp)
-    ratio = pull_up["id"] / max(sense_off["id"], 1e-18)
+    ratio = pull_up / max(sense_off["id"], 1e-18)
     checks.add(name, "pull-up / sense leakage at zero current", f"{ratio:.0f}", ">= 10", ratio >= 10)
 
     # start-up leakage into pbias, pcas and o1 once the core is on
@@ -441,7 +446,7 @@ def check_corner(op, checks):
     share = leakage / ib
     checks.add(name, "start-up leakage / I_B", f"{share * 100:.4f} %", f"< {LEAK_LIMIT * 100:.1f} %",
                share < LEAK_LIMIT)
-    return pull_up["id"]
+    return pull_up
 
 
 def offset(op):
