@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all packages tables fit cases rtl layout picture test signoff conversion crossings warmup clean
+.PHONY: all packages tables sizing fit cases rtl layout picture test signoff conversion crossings warmup clean
 
 all: tables rtl layout
 
@@ -12,6 +12,13 @@ all: tables rtl layout
 tables:
 	$(PYTHON) sizing/gmid.py --process tt --temp 25
 	$(PYTHON) sizing/gmid.py --process ss --temp 125
+
+# drawn sizes of every block against the gm/ID tables
+# Every script runs even after one fails, and the target then fails.
+sizing: tables
+	@status=0; for script in sizing/size_*.py; do \
+		echo "$$script"; $(PYTHON) $$script || status=1; \
+	done; exit $$status
 
 # decoder polynomial from the front end's block runs at tt, committed as
 # wetherm/coefficients.py
