@@ -35,10 +35,12 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import gmid
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sizing"))
+sys.path.insert(0, str(ROOT))
+import gmid
+from wetherm.coefficients import ALPHA
+
 NETLIST = ROOT / "circuits" / "wetherm_bias.sp"
 BOLTZMANN_Q = 8.617333e-5
 
@@ -299,9 +301,10 @@ def at_voltage(device, width, length, vgs, process, temp):
     """Drain current and gm of a saturated device at a gate voltage."""
     rows, width = rows_at(device, length, width, process, temp)
     if vgs < rows[0, 1]:
-        return {"id": rows[0, 2] * width, "gm": 0.0, "bound": True}
+        # The table stops at 1 pA per 5 um, which then bounds the leakage.
+        return {"id": rows[0, 2] * width, "gm": 0.0}
     current = float(np.interp(vgs, rows[:, 1], rows[:, 2])) * width
-    return {"id": current, "gm": float(np.interp(vgs, rows[:, 1], rows[:, 3])) * current, "bound": False}
+    return {"id": current, "gm": float(np.interp(vgs, rows[:, 1], rows[:, 3])) * current}
 
 
 def mismatch(device, width, length):
@@ -450,10 +453,13 @@ def check_corner(op, checks):
 
 
 def offset(op):
-    """Input-referred sigma of the core's balance, V, by term."""
+    """Sigma of the core's balance referred to the op-amp input, V, by term.
+
+    The PNP pair's own mismatch is left out, since no MOSFET size sets it.
+    """
     points = op["points"]
     vt = BOLTZMANN_Q * (op["corner"][3] + 273.15)
-    pair, load, unit, cascode = points["XMN1"], points["XMP3"], points["XMPA"], points["XMCA"]
+    pair, load, unit = points["XMN1"], points["XMP3"], points["XMPA"]
     terms = {
         "input pair":    mismatch("nfet_01v8_lvt", 16.0, 1.0),
         "active load":   mismatch("pfet_01v8_lvt", 1.0, 2.0) * load["gm"] / pair["gm"],
@@ -504,8 +510,6 @@ def main():
                abs(ib / IB_TARGET - 1) <= IB_TOLERANCE)
 
     # op-amp offset moves I_B by Vos / (VT ln 8), so VBE by Vos / ln 8
-    sys.path.insert(0, str(ROOT))
-    from wetherm.coefficients import ALPHA
     sensitivity = vbe_sensitivity(ALPHA)
     for op in operating:
         terms = offset(op)

@@ -45,22 +45,22 @@ SWITCH_DRAINS  = 0.39e-15       # XSL and XPL drain junctions, kit operating poi
 # Drawn sizes
 # ---------------------------------------------------------------------------
 
-# per unit: role, instance prefix, model, W, L (um)
+# per unit: instance prefix, model, W, L (um)
 UNIT = [
-    ("mirror",       "XMU", "pfet_01v8_lvt", 4.0,  8.0),
-    ("left cascode", "XML", "pfet_01v8_lvt", 2.0,  0.5),
-    ("right cascode", "XMR", "pfet_01v8_lvt", 2.0, 0.5),
-    ("driver n",     "XIN", "nfet_01v8",     0.42, 0.15),
-    ("driver p",     "XIP", "pfet_01v8",     0.84, 0.15),
-    ("driver n",     "XJN", "nfet_01v8",     0.42, 0.15),
-    ("driver p",     "XJP", "pfet_01v8",     0.84, 0.15),
-    ("to pcas",      "XSL", "nfet_01v8_lvt", 0.42, 0.15),
-    ("to VDD",       "XPL", "pfet_01v8",     0.42, 0.15),
-    ("to pcas",      "XSR", "nfet_01v8_lvt", 0.42, 0.15),
-    ("to VDD",       "XPR", "pfet_01v8",     0.42, 0.15),
+    ("XMU", "pfet_01v8_lvt", 4.0,  8.0),
+    ("XML", "pfet_01v8_lvt", 2.0,  0.5),
+    ("XMR", "pfet_01v8_lvt", 2.0,  0.5),
+    ("XIN", "nfet_01v8",     0.42, 0.15),
+    ("XIP", "pfet_01v8",     0.84, 0.15),
+    ("XJN", "nfet_01v8",     0.42, 0.15),
+    ("XJP", "pfet_01v8",     0.84, 0.15),
+    ("XSL", "nfet_01v8_lvt", 0.42, 0.15),
+    ("XPL", "pfet_01v8",     0.42, 0.15),
+    ("XSR", "nfet_01v8_lvt", 0.42, 0.15),
+    ("XPR", "pfet_01v8",     0.42, 0.15),
 ]
 DEVICES = {f"{prefix}{unit}": (model, width, length, 0.0)
-           for unit in range(UNITS) for _, prefix, model, width, length in UNIT}
+           for unit in range(UNITS) for prefix, model, width, length in UNIT}
 PASSIVES = {"XCPC": ("cap_mim_m3_1", 30.0, 30.0)}
 PAIR = ("XQL", "XQR")
 
@@ -104,8 +104,8 @@ def main():
         spare = cascode_vsd - cascode["vstar"]
         checks.add(name, f"cascode VSD - V* at VBE_R {kit['vbe_r']:.3f} V", f"{spare:.3f} V", ">= 0", spare >= 0)
 
-        # a cascode threshold step moves the mirror drain; the mean over eight
-        # units of the left-right difference is the ratio error
+        # A cascode threshold step moves the mirror drain. The ratio error is
+        # the mean over eight units of the difference between their cascodes.
         gain = unit["gm_id"] / unit["gm_gds"]
         residue = 3 * gain * mismatch("pfet_01v8_lvt", 2.0, 0.5) / math.sqrt(UNITS)
         checks.add(name, "DEM residue of cascode VT, 3 sigma", f"{residue * 100:.3f} %",
@@ -116,7 +116,7 @@ def main():
         checks.add(name, "cascode gate node", f"{gate * 1e15:.2f} fF", f"<= {GATE_NODE * 1e15:.0f} fF",
                    gate <= GATE_NODE)
 
-        # switch to pcas, body at VSS; on-resistance read as 1/gm at the same gate drive
+        # switch to pcas, with its on-resistance read as 1/gm at the same drive
         drive = vdd - op["pcas"] - body_shift(kit, "switch", op["pcas"])
         switch = at_voltage("nfet_01v8_lvt", 0.42, 0.15, drive, process, temp)
         if switch["gm"] <= 0:
@@ -124,14 +124,14 @@ def main():
         else:
             tau = gate / switch["gm"]
             limit = STEER_WINDOW / STEER_TAUS
-            checks.add(name, f"pcas switch tau, VGS {drive:.2f} V", f"{tau * 1e9:.2f} ns",
+            checks.add(name, f"pcas switch tau at {drive:.2f} V drive", f"{tau * 1e9:.2f} ns",
                        f"<= {limit * 1e9:.0f} ns", tau <= limit)
         release = at_voltage("pfet_01v8", 0.42, 0.15, vdd, process, temp)
         tau = gate / release["gm"]
         checks.add(name, "VDD switch tau", f"{tau * 1e9:.2f} ns", f"<= {STEER_WINDOW / STEER_TAUS * 1e9:.0f} ns",
                    tau <= STEER_WINDOW / STEER_TAUS)
 
-        # two gates drop from VDD to pcas at each step, and their charge lands on pcas
+        # two gates drop from VDD to pcas at each step
         kick = 2 * gate * (vdd - op["pcas"]) / decoupling
         spare = op["unit_vsd"] - unit["vstar"]
         checks.add(name, "pcas kick at a DEM step", f"{kick * 1e3:.2f} mV", f"< {spare * 1e3:.0f} mV", kick < spare)
