@@ -13,11 +13,10 @@ tables:
 	$(PYTHON) sizing/gmid.py --process tt --temp 25
 	$(PYTHON) sizing/gmid.py --process ss --temp 125
 
-# drawn sizes of every block against the gm/ID tables
-# Every script runs even after one fails, and the target then fails.
+# every sizing script against its netlist, failing if any check fails
 sizing: tables
 	@status=0; for script in sizing/size_*.py; do \
-		echo "$$script"; $(PYTHON) $$script || status=1; \
+		echo "== $$script"; $(PYTHON) $$script || status=1; \
 	done; exit $$status
 
 # decoder polynomial from the front end's block runs at tt, committed as
