@@ -16,7 +16,7 @@ XD1   clock VSS VSS VDD VDD gapn   sky130_fd_sc_hd__inv_1
 XRG   gapn  gapr VSS sky130_fd_pr__res_high_po w=0.35 l=34                  $ about 30 kohm
 XCG   gapr  VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                         $ 100 fF, with the reader's gate near 0.2 pF
 XGN   gapw  gapr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGP   gapw  gapr VDD VDD sky130_fd_pr__pfet_01v8 w=3    l=4 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ threshold near VDD/2, equal rise and fall delay
+XGP   gapw  gapr VDD VDD sky130_fd_pr__pfet_01v8 w=3    l=4 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ threshold near 0.4 VDD (0.70 V at tt)
 XD3   gapw  VSS VSS VDD VDD gapb   sky130_fd_sc_hd__inv_1
 XD4   gapb  VSS VSS VDD VDD gap    sky130_fd_sc_hd__inv_1
 

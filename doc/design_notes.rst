@@ -110,7 +110,7 @@ Each sky130_fd_sc_hd__dlygate4sd3_1 drew 0.64 uA of static current at ss, 1.62 V
 1.21 Crossover current on slow RC ramps
 ---------------------------------------
 
-inv_1 gates reading the 16 ns and 80 ns RC ramps drew most of the phase generator's current. Each ramp is now read by a long-channel inverter (0.42/4 NMOS, 3/4 PMOS, threshold near VDD/2), and smaller capacitors with larger res_high_po resistors cut the charging current. The generator draws 2.13 uA at tt against 3.78 uA for the first cut in the same bench.
+inv_1 gates reading the 16 ns and 80 ns RC ramps drew most of the phase generator's current. Each ramp is now read by a long-channel inverter (0.42/4 NMOS, 3/4 PMOS, threshold near 0.4 VDD, note 1.50), and smaller capacitors with larger res_high_po resistors cut the charging current. The generator draws 2.13 uA at tt against 3.78 uA for the first cut in the same bench.
 
 1.22 Front-end bus contact too close to the rail
 ------------------------------------------------
@@ -253,6 +253,26 @@ Twenty 4096-clock model conversions at exactly 25 C gave the same count, so thei
 ----------------------------------------
 
 pnp_05v5 ties XTI to the same draw as IS, so a mismatch between Q_L and Q_R gives a ΔVBE error of the form a·T + b·T·ln(T/303 K), which the 25 C trim cannot remove. Its trimmed error, as mean ± 3σ over 30 samples, misses the stretch bound of ±1.0 C while it meets the binding ±2.5 C (datasheet, section 5). With the nominal front end in place of each sample's, the trimmed error at tt falls to 0 to 0.30 C. Swapping the roles of Q_L and Q_R in a second DEM level, or repeated PNP units per branch in common centroid, would remove it.
+
+1.48 Bias op-amp offset above its error budget
+---------------------------------------------
+
+sizing/size_bias.py refers the bias op-amp's threshold mismatch to its input with the kit's Pelgrom coefficients. The 1/2 um lvt active load (XMP3, XMP4) sets most of it, 3.65 mV of 4.16 mV sigma at tt. The offset moves VBE by Vos/ln 8, which costs 0.069 C/mV after the 25 C trim, so 3 sigma is worth 0.39 to 0.46 C over the corners against the 0.2 C of the error budget. A larger, longer load and input pair would cut it, and bias_loop would need to be run again. The model bench carries this offset through its bias-core block runs, and the trimmed-error rows are met with it.
+
+1.49 Bias op-amp tail at its saturation edge when hot
+-----------------------------------------------------
+
+At ss, 1.62 V and 125 C with res high VBE is 0.494 V, which leaves the op-amp's tail (XMN5) 0.145 V against a V* of 0.155 V. In simulation its vdsat is 0.129 V and its gm/gds 11. bias_loop stays within its bound at the crossing ss, 1.62 V, 125 C with res and cap high, but the margin is gone, and the sizing script lists it as a miss.
+
+1.50 Phase generator readers switch near 0.4 VDD
+------------------------------------------------
+
+The long-channel readers (0.42/4 NMOS with 3/4 PMOS, and 0.42/1 with 1.26/1) switch at 0.35 to 0.43 VDD over the corners by the gm/ID tables, and a DC sweep at tt gives 0.70 V of 1.8 V. A rising RC ramp therefore reaches the threshold in about 60% of the time of a falling one. Every interval still meets its bound in sizing/size_phases.py and on the phases bench.
+
+1.51 Narrow and triode devices outside the gm/ID tables
+-------------------------------------------------------
+
+The tables are swept at |VDS| = 0.6 V with widths of 5 um, and stop at 1.8 V of gate drive. XMPC (0.42/12) and the 0.42/8 pull-up pieces of the bias core read 0.14 V low on pcas at ff and 125 C and about half the simulated pull-up current, and the comparator's tail sits at 0.08 to 0.27 V in triode when evaluation starts. The sizing scripts take those currents from one kit operating point each, read gate drive above 1.8 V at 1.8 V, and build pfet_01v8_hvt tables for the kit cells' inputs on demand.
 
 2 Open points
 =============
