@@ -277,13 +277,15 @@ The tables are swept at |VDS| = 0.6 V with widths of 5 um, and stop at 1.8 V of 
 2 Open points
 =============
 
-The open points below come from the sign-off run named in the README, and each is also listed in signoff/pending.
+The open points below come from the CI run of ddf2357, and each is also listed in signoff/pending.
 
-- The circuit bench took 10 to 14 minutes a run in the CI run of 4689a28, with other runs sharing the machine, against the 3 CPU minutes of the plan.
+- OTA1's offset misses the error budget's 3 sigma of 1.5 mV by about four times (1.26, 1.33). The trim takes it, and the trimmed-error rows are met with it.
+- The bias op-amp's offset is worth about 0.4 C at 3 sigma after trim against the budget's 0.2 C, and its tail has no headroom left at ss, 1.62 V, 125 C (1.48, 1.49).
 - OTA1 and OTA2 each draw about 30 uA at tt and 25 C against budgets of 20 and 10 uA (1.30, 1.31).
-- After a 1 us supply ramp the second integrator's summing node is still 50 mV above vcm_in 30 us later at tt, because it moves only through C_s2 against the gate of the 168/1 pair, so the first counted clocks start before it settles.
-- OTA1's offset misses the error budget's 3 sigma of 1.5 mV by about four times (1.26, 1.33).
 - At ff, 1.62 V and 125 C the OTA's gain averaged over +/-0.4 V of swing is 69.6 dB (1.33).
+- After a 1 us supply ramp the second integrator's summing node is still 50 mV above vcm_in 30 us later at tt, because it moves only through C_s2 against the gate of the 168/1 pair, so the first counted clocks start before it settles.
+- The circuit bench took 7.9 to 10.4 minutes a run in the CI run of ddf2357, with the other runs sharing the machine, against the 3 CPU minutes of the plan.
+- The stretch bound of ±1.0 C on the trimmed error is missed, from the PNP mismatch of 1.47.
 
 3 Corners, crossings and power-up
 =================================
@@ -300,3 +302,7 @@ Each block's shortest bench was run once at five crossings by `make crossings` (
 The bias fault (tests/faults/bias_miller_open.patch) returns the Miller capacitor of the bias op-amp to VSS. It was applied once to a copy of the project outside CI, where bias_loop gave a phase margin of -22.5, -23.3 and -19.2 degrees at tt, slow and fast with I_B unchanged at 1.017 uA at tt. The sign-off run catches it on bias_phase_margin.
 
 The layout fault (tests/faults/frontend_cascode_gate.patch) writes one offset of the steering wires with the wrong sign, so the gl wire of each unit runs on to the gr gate contact. The front end's own sign-off run (signoff/wetherm_frontend.toml) plants it and catches it on LVS, with 48 nets in the layout against 56 in the schematic.
+
+The alpha-bank fault (tests/faults/alpha_unit_swapped.patch) puts the input plate of the last unit of the positive alpha bank on the negative half's net, so that unit takes charge of the wrong sign and alpha falls from 13 to 12. Circuit and model move alike, so the agreement rows do not see it, and the model bench's capacitor block run reads alpha 12. fit_typical catches it in the model bench's one run at tt, where the decoder fitted at 13 reads 14.3 C off (the CI run of ddf2357). Applied to a copy outside CI, the trimmed error at tt stayed within 1.3 C, so the trimmed-error rows alone would not have caught it.
+
+The controller fault (tests/faults/ctrl_pointer_after_one.patch) steps the DEM pointer after a decision of 1 instead of 0. The controller bench counts 28103 failures on it in the CI run of ddf2357.

@@ -20,52 +20,52 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - First-integrator settling reaches about 600 ns at the slow corner with a 30 uS OTA
      - high
      - Cu = 50 fF; OTA1 sized for at least 45 uS at ss, 1.62 V, 125 C (the OTA's first cut is sized to 47.8 uS there by its sizing script)
-     - int1_settling at every corner; met, worst 348 ns at slow (the CI run on a clean clone of commit 4689a28); int1 once at the crossing ss, 1.62 V, 125 C with res and cap high, 344 ns (doc/crossings.rst, commit 4689a28)
+     - int1_settling at every corner; met, worst 348 ns at slow (the CI run on a clean clone of commit ddf2357); int1 once at the crossing ss, 1.62 V, 125 C with res and cap high, 344 ns (doc/crossings.rst, commit 4689a28)
    * - R2
      - VBE sampled from Q_L cannot recover within ph2
      - high
      - VBE taken from Q_R at 7 I_B; alpha = 13
-     - int1_settling, bs = 1 step at -40 C; met (part of the 348 ns worst at slow, the CI run on a clean clone of commit 4689a28)
+     - int1_settling, bs = 1 step at -40 C; met (part of the 348 ns worst at slow, the CI run on a clean clone of commit ddf2357)
    * - R3
      - A straight C_ff makes the second-order loop unstable
      - high
      - C_ff cross-coupled, with a sign table for every path
-     - function_typical and function_corners with the peaks of x1 and x2; met, worst 1.59 counts over nine runs (the CI run on a clean clone of commit 4689a28)
+     - function_typical and function_corners with the peaks of x1 and x2; met, worst 0.59 count over nine runs (the CI run on a clean clone of commit ddf2357)
    * - R4
      - The comparator fires while C_s2 disturbs x1
      - medium
      - Comparator on ph1c, C_s2 and input plates on ph1s (wetherm_phases makes both)
-     - Change of v from the end of ph2 to 1 ns before ph1c, printed by the circuit bench as v_move_mv; at most 0.23 mV in three runs read again at tt and slow (design notes 1.32), where the reading at the 50% point of ph1c had given 13 to 36 mV of comparator kickback; agreement pending
+     - Change of v from the end of ph2 to 1 ns before ph1c, printed by the circuit bench as v_move_mv; at most 0.23 mV in three runs read again at tt and slow (design notes 1.32), where the reading at the 50% point of ph1c had given 13 to 36 mV of comparator kickback; agreement met, worst 1 count, and residue_agreement within 0.0086 count over nine runs (the CI run on a clean clone of commit ddf2357)
    * - R5
      - A DEM pointer stepped every clock aliases with the bitstream
      - medium
      - The pointer advances after each clock whose decision was 0 (rtl/wetherm_ctrl.sv)
-     - tests/test_controller.py checks the pointer against random decisions in Icarus (passes); the model rows on a fine temperature grid are pending
+     - tests/test_controller.py checks the pointer against random decisions in Icarus (passes); the controller bench around the model checks it at every change (logic_bench, 0 failures), and the model rows run on a 5 C grid (the CI run on a clean clone of commit ddf2357)
    * - R6
      - Time-averaged emitter voltages bias the ideal count by sampling kicks
      - medium
-     - ideal_error_counts reads VBE_L and VBE_R at each clock's sampling instants (wetherm.measure.ideal_count)
-     - tests/test_measure.py, a kick waveform of known shape within 0.05 count (passes); function_typical met, 1.59 counts at tt (the CI run on a clean clone of commit 4689a28)
+     - ideal_error_counts reads VBE_L and VBE_R 5 ns before each clock's right-plate edges (wetherm.measure.ideal_count), because the edges themselves dip the emitters (design notes 1.41)
+     - tests/test_measure.py, a kick waveform of known shape within 0.05 count and an edge dip read before the edge (pass); function_typical met, 0.59 count at tt (the CI run on a clean clone of commit ddf2357)
    * - R7
      - Steering at the cascode drains moves charge between the branches
      - medium
      - Steering at the cascode gates; at most 8 fF on a node a DEM step can move
-     - dem_ratio on the extracted front end, worst 0.082% at slow over 40 seeds (the CI run on a clean clone of commit 4689a28); the front end's own row prints the settled-current ratio, worst 0.031%
+     - dem_ratio on the extracted front end, worst 0.082% at slow over 40 seeds (the CI run on a clean clone of commit ddf2357); the front end's own row prints the settled-current ratio, worst 0.031%
    * - R8
      - The 2-count agreement row is far looser than the accuracy it underwrites
      - high
      - Residue-corrected circuit-to-model difference held as a row of the project
-     - That row at nine points; pending (residue_row)
+     - residue_agreement at nine points, held to ±0.025 count; met, worst +0.0086 count at fast and -40 C (the CI run on a clean clone of commit ddf2357); the planted alpha-bank fault is caught by fit_typical, because it moves circuit and model alike
    * - R9
      - With still unselected capacitors the offset charge depends on bs
      - medium
      - Every right plate switches every clock; budget split into systematic and random terms
-     - Model case with Vos = 1 mV; pending, the model is not built
+     - tests/test_model.py, Vos = 1 mV alone leaves -0.011 to +0.002 C after trim (passes); error_trimmed_high and _low met at every corner over 30 seeds, +1.39 and -1.20 C (the CI run on a clean clone of commit ddf2357)
    * - R10
      - The CPU budget left out faults and a 2-core machine
      - medium
      - Shorter runs; faults aimed at rows of few runs
-     - Bench durations of every run recorded in doc/bench_durations.rst from the CI run on a clean clone of commit 4689a28
+     - Bench durations of every run recorded in doc/bench_durations.rst from the CI run on a clean clone of commit ddf2357; every fault aims at a row of one to three runs or at LVS; the circuit bench still takes 8 to 10 minutes a run (pending)
 
 2 Cases of the second reading
 =============================
@@ -83,19 +83,19 @@ The four cases below were found by reading the plan. Each held for the plan as w
    * - S1
      - bias_start uses only a 1 us ramp, so PMOS gates lagging VDD can start the core while the start-up branch is dead; a 10 ms ramp may leave I_B at zero
      - bias_start also runs a 10 ms ramp at -40 C and at 125 C, timed from VDD reaching its final value, and reports the worst start_us
-     - Not built; the rule stands in the bias_startup row of signoff/pending
+     - bias_start runs the 1 us ramp, the brown-out and 10 ms ramps at -40 and 125 C; met, worst 5.1 us at slow (the CI run on a clean clone of commit ddf2357)
    * - S2
      - The controller had no start input, and the life of done and count was undefined
      - A start input; count changes only when a conversion ends, and count and done hold until the next start
-     - Built in rtl/wetherm_ctrl.sv; tests/test_controller.py checks that count and done hold until the next start (passes); the self-checking bench around the model is pending
+     - Built in rtl/wetherm_ctrl.sv; tests/test_controller.py and the controller bench around the model check that count and done hold until the next start (logic_bench, 0 failures, the CI run on a clean clone of commit ddf2357)
    * - S3
      - A first conversion after power-up could count while the bias is still starting, about 2 C of error at -40 C
      - int_rst stays high and the counter stopped for 32 clocks after rst_n rises (parameter WARMUP), and a start during that time waits
-     - Built in rtl/wetherm_ctrl.sv; tests/test_controller.py and tests/test_cosim.py check the 32-clock hold (pass); a first conversion from a supply ramp is pending (first_conversion_warmup)
+     - Built in rtl/wetherm_ctrl.sv; tests/test_controller.py, tests/test_cosim.py and the controller bench check the 32-clock hold (pass); `make warmup` gave 61 for both the first conversion after a 10 ms supply ramp and the settled one at commit 4689a28
    * - S4
      - The residue-corrected circuit-to-model difference, the only row tying model accuracy to the transistors, had no limit; a leakage of 0.5 count at 125 C would pass every row
      - At each corner the change of that difference from its 25 C value is held to 0.05 count (about 0.3 C), an error-budget term
-     - Not built; listed as residue_row in signoff/pending
+     - Each run sees one temperature, so the row residue_agreement holds the difference itself to ±0.025 count, which keeps its change from 25 C within 0.05 count; met, largest change 0.015 count at fast (the CI run on a clean clone of commit ddf2357)
 
 3 Review of the first cuts
 ==========================
@@ -115,12 +115,12 @@ The first cuts of the bias core and front end were read and their benches rerun 
      - The start-up latch took its state from a capacitor to VDD, so a 1 ms ramp left I_B at 0.5 nA and a brown-out never restarted it
      - high
      - A start-up with no stored state that compares a copy of the core current with an always-on pull-up and injects only while the core is off
-     - bias_start with a 1 us ramp, 10 ms ramps at -40 and 125 C and a brown-out; met, worst 5.1 us at slow (the CI run on a clean clone of commit 4689a28); injection into the running core 0.17 ppm of I_B at tt and 28 ppm at fast, printed by bias_loop
+     - bias_start with a 1 us ramp, 10 ms ramps at -40 and 125 C and a brown-out; met, worst 5.1 us at slow (the CI run on a clean clone of commit ddf2357); injection into the running core 0.17 ppm of I_B at tt and 28 ppm at fast, printed by bias_loop
    * - F2
      - The dem bench switched the start-up off with .ic, so two fast samples measured a dead core
      - high
      - The core comes up through its own start-up in the operating point, and I_B is printed beside the ratio
-     - dem_ratio at every corner over 40 seeds; met on the extracted front end, worst 0.082% at slow (the CI run on a clean clone of commit 4689a28)
+     - dem_ratio at every corner over 40 seeds; met on the extracted front end, worst 0.082% at slow (the CI run on a clean clone of commit ddf2357)
    * - F3
      - Trapezoidal ringing and a window starting inside a DEM state biased the charge integral
      - medium
@@ -130,9 +130,9 @@ The first cuts of the bias core and front end were read and their benches rerun 
      - Finite output impedance of the 7 I_B branch left 0.047% of systematic residue at slow
      - medium
      - Mirrors w = 4 um, l = 8 um with 0.45 V across them, w = 2 um cascodes
-     - dem_ratio at slow; 0.082% worst over 40 seeds on the extracted front end (the CI run on a clean clone of commit 4689a28)
+     - dem_ratio at slow; 0.082% worst over 40 seeds on the extracted front end (the CI run on a clean clone of commit ddf2357)
    * - F5
      - The comparator had never been simulated, and ph1c followed ph1 by 0.5 ns
      - medium
      - Comparator bench, comparator repaired for offset and hysteresis, ph1c 3 ns after ph1 from an RC delay
-     - comparator_offset, worst 1.74 mV over 20 seeds at each corner (the CI run on a clean clone of commit 4689a28); phases bench ph1c delay 2.2 to 5.0 ns over the corners; the circuit bench's controller count agrees with bs read before each ph1 edge in all nine runs of that CI run, and differed by one once at fast and -40 C in the CI run of a22aa20 (listed as cosim_count_check)
+     - comparator_offset, worst 1.74 mV over 20 seeds at each corner (the CI run on a clean clone of commit ddf2357); phases bench ph1c delay 2.2 to 5.0 ns over the corners; the circuit bench's controller count agrees with bs read before each ph1 edge in all nine runs of that CI run and of the CI run of 4689a28, and differed by one once at fast and -40 C in the CI run of a22aa20 (listed as cosim_count_check)

@@ -23,7 +23,7 @@ and Python turns a count or a bitstream into μ and temperature through a polyno
 
 ## 2 Results
 
-The figures below come from `.ci/run` on a clean clone of commit 4689a28 on 2026-12-23, with an empty HOME. That run ended in SIGNOFF OPEN and took 24 minutes of wall time and 106 CPU minutes on 8 cores, while the crossing runs and the warm-up bench shared the machine. The front end is simulated from its extracted layout (capacitance only) in every bench; the other blocks are schematics with estimated wire loads.
+The figures below come from `.ci/run` on a clean clone of commit ddf2357 on 2026-12-23, with an empty HOME. That run ended in SIGNOFF OPEN, with OTA1's offset, a project row shown out of reach by three recorded attempts, as its only open item, and took 24 minutes of wall time and 168 CPU minutes on 8 cores, with nothing else running. The front end is simulated from its extracted layout (capacitance only) in every bench, the other blocks are schematics with estimated wire loads, and the accuracy rows come from the real-number model fed by block simulations at each corner and sample. The datasheet (doc/datasheet.rst) gives every row with its view.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -31,69 +31,79 @@ The figures below come from `.ci/run` on a clean clone of commit 4689a28 on 2026
 | bias_phase_margin | at least 55 deg | 67.3 deg | fast |
 | bias_startup | at most 20 us | 5.1 us | slow |
 | int1_settling | at most 400 ns | 348 ns | slow |
-| function_typical | at most 2 counts | 1.59 counts | tt, 25 C |
-| function_corners | at most 2 counts | 1.59 counts | tt, 25 C, worst of nine |
+| function_typical | at most 2 counts | 0.59 counts | tt, 25 C |
+| function_corners | at most 2 counts | 0.59 counts | tt, 25 C, worst of nine |
+| agreement | at most 2 counts | 1 count | tt and slow, worst of nine |
 | supply_current | at most 100 uA | 77.9 uA | tt, 25 C |
+| error_trimmed_high | within ±2.5 C, mean ± 3 sigma | +1.39 C | fast, 30 seeds at each corner, model |
+| error_trimmed_low | within ±2.5 C, mean ± 3 sigma | -1.20 C | slow, 30 seeds at each corner, model |
+| error_untrimmed (stretch, printed) | none | 12.9 C | worst of 90 samples, model |
+| error_trimmed_high and _low, stretch | within ±1.0 C | +1.39 C, -1.20 C | missed (stretch rows gate nothing) |
+| resolution (stretch) | at most 0.1 C | 0.075 C | slow, model, noise estimated from .noise |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | controller bench around the model in Icarus |
+| flow_violations | 0 | 0 | controller through the stock OpenROAD flow on sky130_fd_sc_hd |
+| flow slow setup and hold slack | at least 0 ns | 507.4 ns, 0.79 ns | 5% derate |
+| flow fast setup and hold slack | at least 0 ns | 509.0 ns, 0.22 ns | 5% derate |
 | comparator_offset (project row) | at most 10 mV | 1.74 mV | fast, worst of 20 seeds at each corner |
 | ota_gain (project row) | at least 70 dB | 74.9 dB | slow |
 | ota1_offset (project row) | within ±1.5 mV, mean ± 3 sigma | -7.1 mV | slow, 20 seeds at each corner; unmet after three attempts |
-| agreement | at most 2 counts | not measured | needs the model |
-| error_trimmed_high and _low | within ±2.5 C | not measured | needs the model |
-| logic_bench, logic_reset | 0 | not measured | controller bench not built |
-| flow rows | 0 violations, slack at least 0 | not measured | flow not built |
+| residue_agreement (project row) | within ±0.025 count | +0.0086 count | fast, -40 C, worst of nine |
+| fit_typical (project row) | at most 0.1 C | 0.002 C | tt, model without mismatch |
 
 The front end's own configuration, in the same run, ended in SIGNOFF PASS: DRC clean in Magic and KLayout, LVS matched, 3344 um2, 407 fF of extracted wiring capacitance, and a settled-current ratio within 0.031 % of 7 over 20 seeds at each corner.
 
-The circuit bench gave the following counts in that run. The ideal count is the charge balance of the samples that the modulator actually took, read at the instants that the right plates open.
+The circuit bench gave the following counts in that run, with the model's count beside each and the difference of the two after the first integrator's final residue is added to each.
 
 | Corner | -40 C | 25 C | 125 C |
 |---|---|---|---|
-| tt, count (error) | 49 (0.80) | 60 (1.59) | 78 (1.15) |
-| slow, count (error) | 49 (0.05) | 60 (1.26) | 78 (0.88) |
-| fast, count (error) | 49 (0.99) | 61 (0.79) | 78 (1.58) |
+| tt, circuit / model (difference) | 49 / 49 (+0.0077) | 60 / 61 (+0.0067) | 78 / 79 (-0.0003) |
+| slow, circuit / model (difference) | 49 / 49 (+0.0081) | 60 / 61 (+0.0032) | 78 / 78 (-0.0040) |
+| fast, circuit / model (difference) | 49 / 49 (+0.0086) | 61 / 61 (+0.0073) | 78 / 78 (-0.0074) |
 
-The planted bias fault (tests/faults/bias_miller_open.patch) is caught by bias_phase_margin, and the planted layout fault (tests/faults/frontend_cascode_gate.patch) by LVS, in that run. The duration of every bench run is in doc/bench_durations.rst.
+All four planted faults are caught in that run: the bias fault (tests/faults/bias_miller_open.patch) by bias_phase_margin, the alpha-bank fault (tests/faults/alpha_unit_swapped.patch) by fit_typical with 14.3 C, the controller fault (tests/faults/ctrl_pointer_after_one.patch) by logic_bench with 28103 failures, and the layout fault (tests/faults/frontend_cascode_gate.patch) by LVS in the front end's own configuration. The duration of every bench run is in doc/bench_durations.rst.
 
-Outside CI, at the same commit, `make warmup` gave 61 for the first conversion after a 10 ms supply ramp and 61 for the settled conversion that follows it (ideal counts 0.008 count apart), and `make crossings` ran each block's shortest bench at five crossings (doc/crossings.rst).
+Outside CI, at commit 4689a28, `make warmup` gave 61 for the first conversion after a 10 ms supply ramp and 61 for the settled conversion that follows it, and `make crossings` ran each block's shortest bench at five crossings (doc/crossings.rst).
 
 ## 3 State
 
-The design is at its second milestone: every transistor row is measured at every corner, the front end is drawn and simulated from its extracted layout, and the blocks have been run at the crossings of process, supply, temperature and passives (doc/crossings.rst). The table below gives the state of each block.
+Every row and part of the specification is built: the transistor blocks at every corner with the front end drawn and extracted, the real-number model and its bench, the controller with its bench, reset test and OpenROAD flow, the decoder fitted to the front end, and the datasheet (doc/datasheet.rst). The table below gives the state of each block.
 
 | Block | File | State |
 |---|---|---|
-| Bias core | circuits/wetherm_bias.sp | Working. Start-up with no stored state, met from 1 us and 10 ms ramps and after a brown-out. No sizing script. |
+| Bias core | circuits/wetherm_bias.sp | Working. Start-up with no stored state, met from 1 us and 10 ms ramps and after a brown-out. sizing/size_bias.py finds its op-amp offset above the error budget's line and its tail without headroom when hot at low supply. |
 | Front end | circuits/wetherm_frontend.sp, layout/wetherm_frontend.py | Drawn by its gdstk script in common centroid, clean in Magic and KLayout DRC, matched by LVS, and simulated extracted (capacitance only) in every bench. Its own configuration, signoff/wetherm_frontend.toml, holds the settled-current ratio to 0.1%. |
 | OTA | circuits/wetherm_ota.sp | Working, with its own bench (benches/ota.sp) for gain, offset and gm. The input offset misses the error budget after three attempts. |
 | Comparator | circuits/wetherm_comparator.sp | Working, with its own bench (offset, delay, kickback), offset over 20 seeds at every corner. |
 | Phases | circuits/wetherm_phases.sp | Working, with ph1c 3 ns after ph1 at tt and positive gaps at every corner and crossing. |
 | Modulator | circuits/wetherm_modulator.sp | Working. alpha = 13 units of 50 fF, loop proven alone (benches/loop.sp) and in the whole circuit. |
 | Analog top | circuits/wetherm_analog.sp | Wiring of the blocks above, with sel tied to bs. |
-| Controller | rtl/wetherm_ctrl.sv | Working in the whole circuit through d_cosim. Its self-checking bench, reset test and flow are not built. |
-| Decoder | wetherm/ | Count or bitstream to μ and temperature, with tests. Its fit is still from an ideal bias. |
-| Model | model/ | Not built. |
+| Controller | rtl/wetherm_ctrl.sv | Working in the whole circuit through d_cosim, with a self-checking bench around the model and a reset test (rtl/wetherm_ctrl_tb.sv, rtl/wetherm_ctrl_reset_tb.sv, benches/logic.py), and routed by the stock OpenROAD flow (flow/, benches/flow.py). |
+| Model | model/ | Real-number model (model/wetherm_model.sv) fed by block runs at the corner and sample (model/blocks.py, model/decks/), with its bench (benches/model.py) and tests. |
+| Decoder | wetherm/ | Count or bitstream to μ and temperature, with tests. Its polynomial is fitted to the bias core and extracted front end at tt by `make fit`. |
+| Sizing | sizing/ | gm/ID tables and a sizing script for every block, each checked against its netlist. |
 
 The drawn front end is shown below (doc/wetherm_frontend.png, made by scripts/plot_frontend.py).
 
 ![Drawn front end](doc/wetherm_frontend.png)
 
-The following do not work yet or are outside the limits of the plan:
+The following do not meet a target of the plan, and each stands in signoff/pending:
 
-- OTA1's input offset, as mean ± 3 sigma, reaches four to five times the error budget's 1.5 mV. pfet_01v8_lvt's threshold mismatch would need about 950 um2 per input device to meet it.
+- OTA1's input offset, as mean ± 3 sigma, reaches four to five times the error budget's 1.5 mV. pfet_01v8_lvt's threshold mismatch would need about 950 um2 per input device to meet it. The trim takes the offset, and the trimmed-error rows are met with it.
+- The bias op-amp's offset is worth about 0.4 C at 3 sigma after trim, against the error budget's 0.2 C, and its tail has no headroom left at ss, 1.62 V, 125 C.
 - Each OTA draws about 30 uA at tt and 25 C, against budgets of 20 and 10 uA, and every bias follows the PTAT I_B. The specification's limit at tt and 25 C is met.
 - At ff, 1.62 V and 125 C the OTA's gain averaged over a swing of ±0.4 V is 69.6 dB.
-- The circuit bench took 10 to 14 minutes a run in the CI run of 4689a28, with other runs sharing the machine, against the plan's 3 minutes.
-- The loop and int1 benches start the OTA common-mode feedback from initial conditions.
+- The circuit bench took 7.9 to 10.4 minutes a run in CI, with the other runs sharing the machine, against the plan's 3 minutes.
+- The loop and int1 benches start the OTA common-mode feedback from initial conditions, and the second integrator's summing node settles slowly after power-up.
 
-Every open row and part is listed in signoff/pending, which CI prints. The design notes (doc/design_notes.rst) give each design failure with its cause and fix.
+The stretch bound of ±1.0 C on the trimmed error is missed, from the mismatch of Q_L against Q_R, whose temperature exponent the kit ties to it (doc/design_notes.rst 1.47). The design notes (doc/design_notes.rst) give each design failure with its cause and fix.
 
 ## 4 Commands
 
-On a fresh machine with the kit and tools installed, the main job, one 128-clock conversion of the whole circuit at tt, 1.8 V and 25 C that prints count, μ and temperature, is
+On a fresh machine with the kit and tools installed, the main job, one 128-clock conversion of the whole circuit at tt, 1.8 V and 25 C with the model beside it, that prints count, μ and temperature, is
 
     make conversion
 
-It runs for about 9 minutes and also prints the count that the decoder's fit expects at 25 C. A count or a bitstream file is decoded by
+It runs for about 10 minutes and also prints the count that the decoder's fit expects at 25 C. A count or a bitstream file is decoded by
 
     python3 -m wetherm --count 60 --clocks 128
     python3 -m wetherm tests/cases/stream_25c.txt
@@ -102,12 +112,26 @@ The tests, pytest and the two sign-off runs, are
 
     make test
 
-Outside CI, `make crossings` runs each block's shortest bench at the crossings and writes doc/crossings.rst (about 30 minutes on 4 cores), `make warmup` runs a first conversion from a 10 ms supply ramp against the settled one (about 20 minutes), and `make picture` draws doc/wetherm_frontend.png from the layout that `make layout` builds.
+Other targets, all outside CI:
+
+| Target | What it does |
+|---|---|
+| `make fit` | Runs the model bench at tt without mismatch and fits the decoder to its front-end block runs (wetherm/coefficients.py, tests/cases/model_pair_tt.txt) |
+| `make sizing` | Runs every sizing script against its netlist; it fails today on the two bias findings above |
+| `make logic`, `make flow` | The controller benches in Icarus, and the controller through the OpenROAD flow (about 2 minutes) |
+| `make crossings` | Each block's shortest bench at the crossings, tabled in doc/crossings.rst (about 30 minutes on 4 cores) |
+| `make warmup` | A first conversion from a 10 ms supply ramp against the settled one (about 20 minutes) |
+| `make picture` | doc/wetherm_frontend.png from the layout that `make layout` builds |
+
+The datasheet's curves and row table are made from a sign-off run's output folder by
+
+    python3 scripts/plot_datasheet.py "RUN" build/signoff/wetherm
+    python3 scripts/datasheet_table.py "RUN" build/signoff/wetherm/report.json build/signoff/wetherm_frontend/report.json
 
 ## 5 Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/wetherm.toml` judges every row of the specification, and `signoff run signoff/wetherm_frontend.toml` judges the drawn front end alone (DRC, LVS, extraction, its ratio row and the planted layout fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending. CI (.ci/run) installs the Python packages, builds the gm/ID tables, the controller and the front-end layout, runs `make test` and prints signoff/pending.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/wetherm.toml` judges every row of the specification, the project's own rows and three planted faults, and `signoff run signoff/wetherm_frontend.toml` judges the drawn front end alone (DRC, LVS, extraction, its ratio row and the planted layout fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending. CI (.ci/run) installs the Python packages, builds the gm/ID tables, the controller and the front-end layout, runs `make test` and prints signoff/pending.
 
 ## 6 Tools and packages
 
-ngspice 45, Icarus Verilog with ngspice's d_cosim, the SKY130 kit under $PDK_ROOT, Python 3 with numpy, scipy, pytest and gdstk, KLayout (for the picture), Magic and Netgen (through signoff), and signoff.
+ngspice 45, Icarus Verilog with ngspice's d_cosim, the SKY130 kit under $PDK_ROOT, OpenROAD-flow-scripts at $FLOW_HOME with Yosys and OpenROAD, Python 3 with numpy, scipy, pytest and gdstk, matplotlib for the datasheet's curves, KLayout (for the picture), Magic and Netgen (through signoff), and signoff.
