@@ -282,7 +282,7 @@ No beta compensation
    The PNPs are fed emitter currents with their bases at VSS, so VBE follows the collector current I_E·β/(β+1), and the spread of β with process and temperature moves VBE. The classic remedy, a resistor in each base scaled to R_B, is left out to keep the front end and the bias core simple. The error budget carries β spread and its temperature dependence as a 0.2 C systematic term, and the 25 C trim removes its offset.
 
 No chopping
-   The first integrator's offset is not chopped. Every sampling capacitor's right plate switches every clock, so the offset charge is the same in every clock whatever bs is, and the 25 C trim leaves about 0.011 C/mV of it from -40 to 125 C in the model (tests/test_model.py), against the 0.17 C/mV that the error budget allowed. Chopping would need a second set of switches at the summing nodes and a sign-alternating count, for an error that the trim already takes to first order.
+   The first integrator's offset is not chopped. Every sampling capacitor's right plate switches every clock, so the offset charge is the same in every clock whatever bs is, and the 25 C trim leaves little of it. The model case of tests/test_model.py with 1 mV on OTA1 alone, run when the model was written, read -0.011 to +0.002 C after the trim from -40 to 125 C, against the 0.17 C/mV that the error budget allowed. Chopping would need a second set of switches at the summing nodes and a sign-alternating count, for an error that the trim already takes to first order.
 
 MIM capacitors set α
    α is 13 unit capacitors of 50 fF against one, in cap_mim_m3_1, rather than α clocks of ΔVBE integration against one of VBE. Integrating ΔVBE thirteen times per decision would stretch a conversion thirteen-fold at the same clock. The MIM units are not rotated, so their mismatch stays as a random term. The model's capacitor block runs give σ(α)/α of 0.06% over 30 samples at each corner in the CI run of ddf2357, against the 0.1% that the error budget allowed.
@@ -292,7 +292,7 @@ MIM capacitors set α
 
 The following figures miss their targets in the CI run of ddf2357. The stretch bound gates nothing, and the others stand in signoff/pending.
 
-- OTA1's input offset, as mean ± 3σ over 20 samples, reaches -7.1 mV at slow against the error budget's ±1.5 mV. Three recorded attempts showed it out of reach with pfet_01v8_lvt input devices that the first integrator can drive. The offset charge is the same in every clock, so the trim takes it to about 0.08 C, and the trimmed-error rows are met with it.
+- OTA1's input offset, as mean ± 3σ over 20 samples, reaches -7.1 mV at slow against the error budget's ±1.5 mV. Three recorded attempts showed it out of reach with pfet_01v8_lvt input devices that the first integrator can drive. The offset charge is the same in every clock, so the trim takes it, and the trimmed-error rows are met with it.
 - The stretch bound of ±1.0 C on the trimmed error is missed: mean ± 3σ reaches +1.39 C at fast and -1.20 C at slow. The spread comes from the mismatch of Q_L against Q_R, which the kit ties to the temperature exponent, so the one-point trim cannot remove it. Swapping the roles of Q_L and Q_R in a second DEM level, or repeated PNP units per branch in common centroid, would remove it.
 - The bias op-amp's offset, referred by sizing/size_bias.py, is worth about 0.4 C at 3σ against 0.2 C in the error budget, and its tail has no headroom left at ss, 1.62 V and 125 C.
 - OTA1 and OTA2 each draw about 30 µA at tt and 25 C, against budgets of 20 and 10 µA, and the supply current reaches 123.5 µA at fast and 125 C.
