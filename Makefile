@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all packages tables sizing fit cases rtl layout picture test signoff conversion crossings warmup clean
+.PHONY: all packages tables sizing fit cases rtl layout picture test signoff conversion crossings warmup datasheet clean
 
 all: tables rtl layout
 
@@ -83,6 +83,13 @@ logic:
 # controller through the OpenROAD flow, in build/flow (a few minutes)
 flow:
 	$(PYTHON) benches/flow.py
+
+# datasheet curves and row table from the sign-off runs in build/signoff;
+# RUN names the run on the plots and in the table
+datasheet:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/plot_datasheet.py "$(RUN)" build/signoff/wetherm
+	$(PYTHON) scripts/datasheet_table.py "$(RUN)" build/signoff/wetherm/report.json build/signoff/wetherm_frontend/report.json
 
 clean:
 	rm -rf build

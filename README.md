@@ -123,10 +123,7 @@ Other targets, all outside CI:
 | `make warmup` | A first conversion from a 10 ms supply ramp against the settled one (about 20 minutes) |
 | `make picture` | doc/wetherm_frontend.png from the layout that `make layout` builds |
 
-The datasheet's curves and row table are made from a sign-off run's output folder by
-
-    python3 scripts/plot_datasheet.py "RUN" build/signoff/wetherm
-    python3 scripts/datasheet_table.py "RUN" build/signoff/wetherm/report.json build/signoff/wetherm_frontend/report.json
+After `make test`, `make datasheet RUN="..."` redraws the datasheet's curves (doc/datasheet_error.png, doc/datasheet_startup.png) and its row table (doc/datasheet_rows.rst) from the sign-off runs in build/signoff, with RUN naming the run.
 
 ## 5 Sign-off
 
