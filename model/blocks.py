@@ -37,9 +37,6 @@ COUPLINGS = [
     ("cs2_n", "usn", "lsn", "lsp"), ("ci2_n", "s2p", "x2n", "x2p"), ("cff_n", "s2p", "x1p", "x1n"),
 ]
 
-PARAMETER_NAMES = ([f"vbe_l_{state}" for state in range(8)] + [f"vbe_r_{state}" for state in range(8)]
-                   + ["alpha", "cu_ci1", "b", "k", "gain1", "gain2", "vos1", "vos2", "vos_cmp"])
-
 
 class ModelError(RuntimeError):
     pass

@@ -39,6 +39,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sizing"))
 sys.path.insert(0, str(ROOT))
 import gmid
+from netlist import read_subckt
 from wetherm.coefficients import ALPHA
 
 NETLIST = ROOT / "circuits" / "wetherm_bias.sp"
@@ -129,26 +130,11 @@ CORE_PNP = ["XQ1"] + [f"XQ8{letter}" for letter in "ABCDEFGH"]
 
 def read_subcircuit(path, name):
     """Instances of one subcircuit as {instance: (model, {parameter: value})}."""
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        text = raw.split("$")[0].rstrip()
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        elif text and not text.startswith("*"):
-            lines.append(text)
     instances = {}
-    inside = False
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            inside = words[1] == name
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0].upper() == "X":
-            positional = [word for word in words[1:] if "=" not in word]
-            parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            model = positional[-1].replace("sky130_fd_pr__", "")
-            instances[words[0].upper()] = (model, {key: float(value) for key, value in parameters.items()})
+    for instance, device in read_subckt(path, name).items():
+        if instance.startswith("X"):
+            parameters = {key: value for key, value in device.items() if key not in ("model", "nodes")}
+            instances[instance] = (device["model"].replace("sky130_fd_pr__", ""), parameters)
     if not instances:
         sys.exit(f"sizing: no subcircuit {name} in {path}")
     return instances

@@ -41,6 +41,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gmid
+from netlist import read_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "circuits" / "wetherm_comparator.sp"
@@ -110,43 +111,6 @@ JUNCTION_EDGE = 0.24e-15        # F/um
 # ---------------------------------------------------------------------------
 # Netlist
 # ---------------------------------------------------------------------------
-
-def read_subckt(path):
-    """Devices of the first .subckt in a SPICE file: name -> model and parameters."""
-    if not Path(path).is_file():
-        sys.exit(f"netlist {path} not found")
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        text = raw.split("$")[0].rstrip()
-        if not text.strip() or text.lstrip().startswith("*"):
-            continue
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        else:
-            lines.append(text)
-    devices = {}
-    inside = False
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = True
-            continue
-        if keyword == ".ends":
-            break
-        if not inside:
-            continue
-        values = {}
-        plain = []
-        for word in words[1:]:
-            if "=" in word:
-                key, value = word.split("=", 1)
-                values[key.lower()] = float(value)
-            else:
-                plain.append(word)
-        devices[words[0].upper()] = {"model": plain[-1], "nodes": plain[:-1], **values}
-    return devices
-
 
 def check_drawn(devices, drawn, script):
     """Stop when a checked device differs from the sizes this script assumes."""

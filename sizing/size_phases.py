@@ -39,7 +39,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gmid
-from size_comparator import check_drawn, junction, read_subckt, table_point
+from netlist import read_subckt
+from size_comparator import check_drawn, junction, table_point
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "circuits" / "wetherm_phases.sp"

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sizing"))
 
 import size_phases  # noqa: E402
-from size_comparator import read_subckt  # noqa: E402
+from netlist import read_subckt  # noqa: E402
 
 
 def run(script, netlist=None):
