@@ -3,319 +3,31 @@
 # ---------------------------------------------------------------------------
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wetherm.decode import HEADER  # noqa: E402
-from wetherm.measure import (MeasureError, average, crossings, decisions,  # noqa: E402
-                             ideal_count, pointer_errors, sample_at)
-
-LENGTH = 128
-WARMUP = 32
-# Reset release and start sit halfway between clock edges. d_cosim cannot
-# step Icarus back when ngspice rejects a time step, and two inputs that
-# change within one step (start crossing its threshold on the supply ramp
-# as ph1 rose) stopped a run with a time reversal.
-RESET_RELEASE_US = 2.25
-START_US = 1.25
-
-# The emitters are read this long before each right-plate edge. The edge
-# itself couples through the right-plate switches and the sampling banks
-# and dips the emitters by 2 to 5 mV at its midpoint, after the charge has
-# been taken.
-EMITTER_LEAD_S = 5e-9
-
-# Nets written by ngspice, in this order after time
-COUNT_BITS = [f"count{index}" for index in range(13)]
-PROBES = ["bs", "ph1", "xana.ph1c", "xana.ph2", "xana.vbe_l", "xana.vbe_r",
-          "xana.xmod.x1p", "xana.xmod.x1n", "xana.xmod.x2p", "xana.xmod.x2n",
-          "int_rst", "done", "isup"] + [f"dem{index}" for index in range(8)] + COUNT_BITS
-
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# ---------------------------------------------------------------------------
-# Deck
-# ---------------------------------------------------------------------------
-
-def subcircuits(text):
-    """Map of subcircuit name to its text, from a SPICE file."""
-    found = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.M | re.S | re.I):
-        found[match[1].lower()] = match[0]
-    return found
-
-
-def kit_cells(sources, present):
-    """Standard cells that the sources use and the netlist lacks."""
-    wanted = set()
-    for text in sources:
-        wanted |= {name.lower() for name in re.findall(r"\bsky130_fd_sc_hd__\w+", text)}
-    wanted -= present
-    if not wanted:
-        return ""
-    library = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
-    cells = subcircuits(library.read_text())
-    missing = wanted - set(cells)
-    if missing:
-        raise BenchError(f"kit cells not found in {library}: {sorted(missing)}")
-    return "\n".join(cells[name] for name in sorted(wanted))
-
-
-def drawn_alpha(modulator):
-    """Alpha as the count of unit instances in each half of the alpha bank."""
-    positive = len(re.findall(r"^XCAP\d+\s", modulator, re.M | re.I))
-    negative = len(re.findall(r"^XCAN\d+\s", modulator, re.M | re.I))
-    reference = len(re.findall(r"^XCRP\d+\s", modulator, re.M | re.I))
-    if not positive or positive != negative or reference != 1:
-        raise BenchError(f"alpha bank not understood: {positive} XCAP, {negative} XCAN, {reference} XCRP units")
-    return positive
-
-
-def controller(folder, warmup):
-    binary = folder / "wetherm_ctrl_cosim.vvp"
-    command = ["iverilog", "-g2012", f"-Pwetherm_ctrl_cosim.LENGTH={LENGTH}",
-               f"-Pwetherm_ctrl_cosim.WARMUP={warmup}", "-o", str(binary),
-               str(ROOT / "rtl/wetherm_ctrl_cosim.sv"), str(ROOT / "rtl/wetherm_ctrl.sv")]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError("controller did not compile\n" + result.stdout + result.stderr)
-    return binary
-
-
-def deck(folder, vdd, warmup, ramp_us=1.0, clock_us=0.5, release_us=RESET_RELEASE_US,
-         stop_us=None, analysis=None, initial="", saves="", name="circuit"):
-    """The whole-circuit deck: supply ramp, clock start, reset release and analysis."""
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    modulator = (ROOT / "circuits/wetherm_modulator.sp").read_text()
-    analog = (ROOT / "circuits/wetherm_analog.sp").read_text()
-    binary = controller(folder, warmup)
-    if stop_us is None:
-        stop_us = release_us + warmup + LENGTH + 4
-    if analysis is None:
-        analysis = f"tran 20n {stop_us}u 0 20n uic"
-    data = folder / f"{name}_waves.txt" if name != "circuit" else folder / "waves.txt"
-    supply = f"pwl(0 0 {ramp_us}u {vdd})" if ramp_us else f"dc {vdd}"
-    dem = " ".join(f"d{index}" for index in range(7, -1, -1))
-    count = " ".join(f"c{index}" for index in range(12, -1, -1))
-    text = f"""wetherm whole-circuit conversion
-.include {os.environ["SIGNOFF_HEADER"]}
-.include {os.environ["SIGNOFF_NETLIST"]}
-{kit_cells([modulator, analog, "sky130_fd_sc_hd__buf_2"], set(subcircuits(netlist)))}
-.include {ROOT / "circuits/wetherm_modulator.sp"}
-.include {ROOT / "circuits/wetherm_analog.sp"}
-.option method=gear
-
-* supplies, analog top alone on VDD
-VSUP  vsup   0      {supply}
-RSUP  vsup   VDD    10
-VDIG  vdig   0      {supply}
-CDEC  VDD    0      100p
-
-* clock, 1 MHz behind a kit buffer
-VCK   ckin   0      pulse(0 {vdd} {clock_us}u 2n 2n 498n 1u)
-RCK   ckin   ckr    1k
-XCKB  ckr    0 0 vdig vdig CLK sky130_fd_sc_hd__buf_2
-
-* sensor
-XANA  VDD 0 CLK dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 int_rst ph1 bs wetherm_analog
-
-* controller through d_cosim, reset released after the supply ramp
-VRST  rst    0      pwl(0 0 {release_us}u 0 {release_us + 0.002}u {vdd})
-VSTA  start  0      pwl(0 0 {START_US}u 0 {START_US + 0.002}u {vdd})
-.model to_digital adc_bridge in_low={0.4 * vdd} in_high={0.6 * vdd} rise_delay=100p fall_delay=100p
-.model to_analog  dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
-.model control    d_cosim simulation="ivlng" sim_args=["{binary}"]
-AIN   [ph1 rst start bs] [dclk drst dstart dbs] to_digital
-ACTL  [dclk drst dstart dbs] [{dem} dint ddone dbusy {count}] control
-AOUT  [d0 d1 d2 d3 d4 d5 d6 d7 dint ddone] [a0 a1 a2 a3 a4 a5 a6 a7 aint done] to_analog
-ACNT  [{count}] [{" ".join(reversed(COUNT_BITS))}] to_analog
-
-* controller drivers
-XDB0  a0     0 0 vdig vdig dem0    sky130_fd_sc_hd__buf_2
-XDB1  a1     0 0 vdig vdig dem1    sky130_fd_sc_hd__buf_2
-XDB2  a2     0 0 vdig vdig dem2    sky130_fd_sc_hd__buf_2
-XDB3  a3     0 0 vdig vdig dem3    sky130_fd_sc_hd__buf_2
-XDB4  a4     0 0 vdig vdig dem4    sky130_fd_sc_hd__buf_2
-XDB5  a5     0 0 vdig vdig dem5    sky130_fd_sc_hd__buf_2
-XDB6  a6     0 0 vdig vdig dem6    sky130_fd_sc_hd__buf_2
-XDB7  a7     0 0 vdig vdig dem7    sky130_fd_sc_hd__buf_2
-XDBR  aint   0 0 vdig vdig int_rst sky130_fd_sc_hd__buf_2
-
-* wire loads of the controller outputs
-CW0   dem0    0 10f
-CW1   dem1    0 10f
-CW2   dem2    0 10f
-CW3   dem3    0 10f
-CW4   dem4    0 10f
-CW5   dem5    0 10f
-CW6   dem6    0 10f
-CW7   dem7    0 10f
-CWR   int_rst 0 10f
-CWB   bs      0 5f
-{initial}
-
-.control
-* XSPICE drops trtol to 1 once a bridge is present, which triples the time
-* points; the analog side keeps the default truncation tolerance.
-set xtrtol=7
-save {" ".join(f"v({name})" for name in PROBES if name != "isup")} i(vsup) {saves}
-{analysis}
-let isup = -i(vsup)
-set wr_singlescale
-set wr_vecnames
-wrdata {data} {" ".join(f"v({name})" if name != "isup" else name for name in PROBES)}
-.endc
-.end
-"""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    return path, data
-
-
-# ---------------------------------------------------------------------------
-# Figures
-# ---------------------------------------------------------------------------
-
-def read_table(path, names):
-    if not path.is_file():
-        raise BenchError(f"{path.name} was not written")
-    table = np.loadtxt(path, skiprows=1)
-    if table.ndim != 2 or table.shape[1] != len(names) + 1 or len(table) < 100:
-        raise BenchError(f"{path.name} has shape {table.shape}, expected {len(names) + 1} columns")
-    return table[:, 0], {name: table[:, index + 1] for index, name in enumerate(names)}
-
-
-def controller_count(time, waves, vdd, at):
-    """The 13-bit count that the controller holds at a given instant."""
-    value = 0
-    for index, name in enumerate(COUNT_BITS):
-        level = float(sample_at(time, waves[name], np.array([at]))[0])
-        if 0.1 * vdd < level < 0.9 * vdd:
-            raise BenchError(f"controller output {name} is at {level:.3f} V, neither 0 nor 1")
-        value |= int(level > vdd / 2) << index
-    return value
-
-
-def figures(time, waves, vdd, alpha, conversion=0):
-    half = vdd / 2
-    done = crossings(time, waves["done"], half, rising=True)
-    if len(done) <= conversion:
-        raise BenchError(f"the controller asserted done {len(done)} times, conversion {conversion} is missing")
-    release = crossings(time, waves["int_rst"], half, rising=False)
-    release = release[release < done[conversion]]
-    if not len(release):
-        raise BenchError("int_rst never fell before done")
-
-    # clocks of the conversion: int_rst falls just after the ph1 edge that
-    # starts the first one, and the next edge reads its decision
-    edges = crossings(time, waves["ph1"], half, rising=True)
-    edges = edges[np.searchsorted(edges, release[-1]) - 1:]
-    if len(edges) < LENGTH + 1 or edges[0] > release[-1]:
-        raise BenchError(f"only {len(edges)} ph1 edges from the release of int_rst")
-    edges = edges[:LENGTH + 1]
-    clock_starts, read_edges = edges[:-1], edges[1:]
-    bits = decisions(time, waves["bs"], read_edges, half)
-
-    counted = controller_count(time, waves, vdd, done[conversion] + 0.3e-6)
-    if counted != int(bits.sum()):
-        raise BenchError(f"controller count {counted} differs from the {int(bits.sum())} ones read on bs")
-
-    # emitters just before the right plates open: end of ph1 and end of ph2
-    ph1_ends = crossings(time, waves["ph1"], half, rising=False)
-    ph2_ends = crossings(time, waves["xana.ph2"], half, rising=False)
-    first = [ph1_ends[(ph1_ends > start) & (ph1_ends < stop)] for start, stop in zip(clock_starts, read_edges)]
-    second = [ph2_ends[(ph2_ends > start) & (ph2_ends < stop)] for start, stop in zip(clock_starts, read_edges)]
-    if any(len(found) != 1 for found in first + second):
-        raise BenchError("a conversion clock has not exactly one end of ph1 and one of ph2")
-    first = np.array([found[0] for found in first])
-    second = np.array([found[0] for found in second])
-    before_first, before_second = first - EMITTER_LEAD_S, second - EMITTER_LEAD_S
-    vbe_l = (sample_at(time, waves["xana.vbe_l"], before_first) + sample_at(time, waves["xana.vbe_l"], before_second)) / 2
-    vbe_r = (sample_at(time, waves["xana.vbe_r"], before_first) + sample_at(time, waves["xana.vbe_r"], before_second)) / 2
-    ideal = ideal_count(bits, vbe_r - vbe_l, vbe_r, alpha)
-
-    # integrator states
-    x1 = waves["xana.xmod.x1p"] - waves["xana.xmod.x1n"]
-    x2 = waves["xana.xmod.x2p"] - waves["xana.xmod.x2n"]
-    inside = (time >= clock_starts[0]) & (time <= read_edges[-1])
-
-    # v from the end of ph2 to 1 ns before ph1c rises; the comparator's
-    # kickback moves x2 from there on and leaves no charge
-    decide = crossings(time, waves["xana.ph1c"], half, rising=True)
-    decide = np.array([decide[(decide > edge) & (decide < edge + 0.5e-6)][0] for edge in read_edges[:-1]])
-    moved = sample_at(time, x2, decide - 1e-9) - sample_at(time, x2, second[:-1])
-
-    # DEM pointer against the decisions
-    states = np.array([sample_at(time, waves[f"dem{index}"], clock_starts + 0.5e-6) for index in range(8)]) > half
-
-    return {
-        "count": counted,
-        "ideal_count": ideal,
-        "ideal_error_counts": abs(counted - ideal),
-        "mu": counted / LENGTH,
-        "alpha": alpha,
-        "supply_ua": average(time, waves["isup"], clock_starts[0], read_edges[-1]) * 1e6,
-        "x1_peak_v": float(np.abs(x1[inside]).max()),
-        "x2_peak_v": float(np.abs(x2[inside]).max()),
-        "x1_residue_v": float(sample_at(time, x1, second[-1])[0]),
-        "v_move_mv": float(np.abs(moved).max()) * 1e3,
-        "vbe_r_mv": float(vbe_r.mean()) * 1e3,
-        "dvbe_mv": float((vbe_r - vbe_l).mean()) * 1e3,
-        "pointer_errors": pointer_errors(bits, states.T),
-    }, bits
-
-
-def write_stream(path, bits):
-    text = "".join(str(int(bit)) for bit in bits)
-    lines = [HEADER, f"clocks = {len(bits)}"] + [text[start:start + 64] for start in range(0, len(text), 64)]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def setting():
-    """Run folder, supply and drawn alpha, from signoff's environment."""
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT"):
-        if not os.environ.get(name):
-            raise BenchError(f"{name} is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    alpha = drawn_alpha((ROOT / "circuits/wetherm_modulator.sp").read_text())
-    return folder, vdd, alpha
-
-
-def simulate(folder, path, log):
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|timestep too small", text, re.M | re.I):
-        raise BenchError(f"ngspice failed (exit {result.returncode}); see {log}")
+from model.blocks import ModelError, conversion, read_parameters, residue_counts  # noqa: E402
+from wetherm.circuit import (LENGTH, PROBES, WARMUP, CircuitError, deck, figures,  # noqa: E402
+                             read_table, setting, write_stream)
+from wetherm.measure import MeasureError  # noqa: E402
+from wetherm.spice import SpiceError, simulate  # noqa: E402
 
 
 def main():
     folder, vdd, alpha = setting()
     path, data = deck(folder, vdd, WARMUP)
-    simulate(folder, path, folder / "ngspice.log")
+    simulate(path, folder / "ngspice.log")
 
     time, waves = read_table(data, PROBES)
     values, bits = figures(time, waves, vdd, alpha)
     if values["pointer_errors"]:
-        raise BenchError(f"the DEM pointer broke its rule on {values['pointer_errors']} clocks")
+        raise CircuitError(f"the DEM pointer broke its rule on {values['pointer_errors']} clocks")
     write_stream(folder / "bitstream.txt", bits)
 
-    # model at the same corner and temperature, fed by this run's block runs;
-    # imported here because model.blocks takes its deck helpers from this file
-    from model.blocks import conversion, read_parameters, residue_counts
+    # model at the same corner and temperature, fed by this run's block runs
     model = conversion(folder, float(os.environ["SIGNOFF_TEMP"]), LENGTH, WARMUP)
     model_values = read_parameters(model["parameters"])
     circuit_residue = residue_counts(values["x1_residue_v"], model_values)
@@ -331,9 +43,8 @@ def main():
 
 
 if __name__ == "__main__":
-    from model.blocks import ModelError
     try:
         main()
-    except (BenchError, MeasureError, ModelError) as error:
+    except (CircuitError, MeasureError, ModelError, SpiceError) as error:
         print(f"circuit: {error}", file=sys.stderr)
         sys.exit(1)

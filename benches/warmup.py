@@ -15,11 +15,12 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from circuit import (LENGTH, PROBES, WARMUP, BenchError, deck, figures,  # noqa: E402
-                     read_table, setting, simulate)
+from wetherm.circuit import (LENGTH, PROBES, WARMUP, CircuitError, deck, figures,  # noqa: E402
+                             read_table, setting)
 from wetherm.measure import MeasureError  # noqa: E402
+from wetherm.spice import SpiceError, simulate  # noqa: E402
 
 RAMP_US = 10000.0
 KEPT_US = 5.0
@@ -38,7 +39,7 @@ def last_voltages(path):
     numbers = " ".join(lines[values:]).split()
     points = len(numbers) // (count + 1)
     if points < 1:
-        raise BenchError(f"{path.name} holds no points")
+        raise CircuitError(f"{path.name} holds no points")
     last = numbers[(points - 1) * (count + 1) + 1:points * (count + 1)]
     nodes = {}
     for name, kind, value in zip(names, kinds, last):
@@ -57,7 +58,7 @@ def main():
     path, _ = deck(folder, vdd, WARMUP, ramp_us=RAMP_US, clock_us=2 * stop, release_us=2 * stop,
                    stop_us=stop, name="ramp", saves="all",
                    analysis=f"tran 1u {stop}u {RAMP_US}u 1u uic\nset filetype=ascii\nwrite {ramp_raw}")
-    simulate(folder, path, folder / f"{path.stem}.log")
+    simulate(path)
     state = last_voltages(ramp_raw)
     initial = "\n".join(f".ic v({name})={value:.9g}" for name, value in sorted(state.items())
                         if name.lower() not in ("vsup", "vdig", "ckin", "rst", "start"))
@@ -67,7 +68,7 @@ def main():
     path, data = deck(folder, vdd, WARMUP, ramp_us=0, clock_us=0.5, release_us=RELEASE_US,
                       stop_us=stop, name="conversions", initial=initial,
                       analysis=f"tran 20n {stop}u 0 20n")
-    simulate(folder, path, folder / f"{path.stem}.log")
+    simulate(path)
 
     time, waves = read_table(data, PROBES)
     first, _ = figures(time, waves, vdd, alpha, conversion=0)
@@ -81,12 +82,12 @@ def main():
     residue = abs((first["count"] - first["ideal_count"]) - (second["count"] - second["ideal_count"]))
     print(f"warmup_ideal_difference_counts = {residue:.6g}")
     if first["pointer_errors"] or second["pointer_errors"]:
-        raise BenchError("the DEM pointer broke its rule")
+        raise CircuitError("the DEM pointer broke its rule")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError) as error:
+    except (CircuitError, MeasureError, SpiceError) as error:
         print(f"warmup: {error}", file=sys.stderr)
         sys.exit(1)

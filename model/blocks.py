@@ -13,9 +13,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-from circuit import kit_cells, subcircuits  # noqa: E402
+from wetherm import spice  # noqa: E402
+from wetherm.spice import kit_cells, subcircuits  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
 MODULATOR = ROOT / "circuits" / "wetherm_modulator.sp"
@@ -75,7 +75,10 @@ def build(run, name, values, blocks=()):
     sources = [(ROOT / "circuits" / f"wetherm_{block}.sp").read_text() for block in blocks]
     sources.append("sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1")
     present = set(subcircuits(netlist))
-    cells = kit_cells(sources, present)
+    try:
+        cells = kit_cells(sources, present)
+    except spice.SpiceError as error:
+        raise ModelError(str(error)) from error
     # A bench that lists a block as a cell gets it from the netlist; the
     # phase generator is included from its schematic when it is not there.
     extra = [f".include {ROOT / 'circuits' / f'wetherm_{block}.sp'}" for block in blocks
@@ -92,33 +95,16 @@ def build(run, name, values, blocks=()):
     return path
 
 
-def plain_start_up(run):
-    """A copy of the run's ngspice start-up file without HSPICE compatibility."""
-    folder = run.folder / "plain_spiceinit"
-    folder.mkdir(exist_ok=True)
-    source = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
-    lines = source.read_text().splitlines() if os.environ.get("SPICE_USERINIT_DIR") and source.is_file() else []
-    lines = [line for line in lines if "ngbehavior" not in line]
-    if not any("num_threads" in line for line in lines):
-        lines.insert(0, "set num_threads=1")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    return folder
-
-
 def simulate(run, path, compatible=True):
-    """Run ngspice on a deck in the run folder and return its output."""
-    log = path.with_suffix(".log")
-    environment = dict(os.environ)
-    if not compatible:
-        environment["SPICE_USERINIT_DIR"] = str(plain_start_up(run))
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=run.folder, stdout=output,
-                                stderr=subprocess.STDOUT, env=environment)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error\b|simulation\(s\) aborted|timestep too small|"
-                                           r"no such variable|measure .* failed", text, re.M | re.I):
-        raise ModelError(f"ngspice failed on {path.name} (exit {result.returncode}); see {log}")
-    return text
+    """Run ngspice on a deck in the run folder and return its output.
+
+    compatible=False runs it without the start-up file's HSPICE mode.
+    """
+    start_up = None if compatible else spice.plain_start_up(run.folder)
+    try:
+        return spice.simulate(path, start_up=start_up)
+    except spice.SpiceError as error:
+        raise ModelError(str(error)) from error
 
 
 def echoed(text, pattern, count):

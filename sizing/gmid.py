@@ -12,12 +12,14 @@ rebuilt whenever they are missing.
 
 import argparse
 import os
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from wetherm.spice import SpiceError, simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "sizing"
@@ -80,9 +82,12 @@ def sweep(device, process="tt", temp=25.0):
         lines += [f"wrdata {data} " + " ".join(saves), ".endc", ".end"]
         deck = Path(folder) / "sweep.sp"
         deck.write_text("\n".join(lines) + "\n")
-        result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
-        if result.returncode != 0 or not data.exists():
-            sys.exit(f"gmid: ngspice failed on {device}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+        try:
+            output = simulate(deck)
+        except SpiceError as error:
+            sys.exit(f"gmid: {error}")
+        if not data.exists():
+            sys.exit(f"gmid: ngspice failed on {device}:\n{output[-2000:]}")
         raw = np.loadtxt(data)
 
     vgs = np.abs(raw[:, 0])

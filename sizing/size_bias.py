@@ -28,7 +28,6 @@ fast). The 4/8 unit sources and XMPC at l = 12 um were set by the dem bench
 import argparse
 import math
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -41,6 +40,7 @@ sys.path.insert(0, str(ROOT))
 import gmid
 from netlist import read_subckt
 from wetherm.coefficients import ALPHA
+from wetherm.spice import SpiceError, simulate
 
 NETLIST = ROOT / "circuits" / "wetherm_bias.sp"
 BOLTZMANN_Q = 8.617333e-5
@@ -229,13 +229,16 @@ def kit_run(process, passives, temp, vdd=1.8, body=True):
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "kit.sp"
         deck.write_text("\n".join(lines) + "\n")
-        result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
-    bias = re.findall(r"^rb (\S+) (\S+)", result.stdout, re.M)
-    vbe = re.findall(r"^vbe (\S+) (\S+) (\S+)", result.stdout, re.M)
-    vth = re.findall(r"^vth (\S+) (\S+) (\S+)", result.stdout, re.M)
+        try:
+            output = simulate(deck)
+        except SpiceError as error:
+            sys.exit(f"sizing: {error}")
+    bias = re.findall(r"^rb (\S+) (\S+)", output, re.M)
+    vbe = re.findall(r"^vbe (\S+) (\S+) (\S+)", output, re.M)
+    vth = re.findall(r"^vth (\S+) (\S+) (\S+)", output, re.M)
     expected = len(BODY_LEVELS) * len(BODY) if body else 0
-    if result.returncode != 0 or len(bias) != 1 or len(vbe) != 1 or len(vth) != expected:
-        sys.exit(f"sizing: kit run failed at {process}, {temp} C:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    if len(bias) != 1 or len(vbe) != 1 or len(vth) != expected:
+        sys.exit(f"sizing: kit run failed at {process}, {temp} C:\n{output[-2000:]}")
     shifts = {}
     for label in BODY if body else ():
         levels = np.array([[float(level), float(value)] for name, level, value in vth if name == label])

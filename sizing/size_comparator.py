@@ -32,7 +32,6 @@ the current at the fast corner.
 import argparse
 import math
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -40,7 +39,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import gmid
+from wetherm.spice import SpiceError, simulate
 from netlist import read_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -194,11 +195,14 @@ def evaluation_start(devices, process, cases):
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "tail.sp"
         deck.write_text("\n".join(lines) + "\n")
-        result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
+        try:
+            output = simulate(deck)
+        except SpiceError as error:
+            sys.exit(f"size_comparator: {error}")
     rows = {int(index): (float(current), float(voltage)) for index, current, voltage in
-            re.findall(r"^row (\d+) (\S+) (\S+)", result.stdout, re.M)}
-    if result.returncode != 0 or len(rows) != len(cases):
-        sys.exit(f"size_comparator: ngspice failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+            re.findall(r"^row (\d+) (\S+) (\S+)", output, re.M)}
+    if len(rows) != len(cases):
+        sys.exit(f"size_comparator: ngspice failed:\n{output[-2000:]}")
     return [rows[index] for index in range(len(cases))]
 
 

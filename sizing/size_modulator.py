@@ -12,7 +12,6 @@ VBE_R(T) and dVBE come from one ngspice run of the pnp pair at I_B and
 import argparse
 import math
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -20,7 +19,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import gmid
+from wetherm.spice import SpiceError, simulate
 
 # ---------------------------------------------------------------------------
 # Fixed choices
@@ -72,12 +73,15 @@ def emitters(process):
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "pnp.sp"
         deck.write_text("\n".join(lines) + "\n")
-        result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
+        try:
+            output = simulate(deck)
+        except SpiceError as error:
+            sys.exit(f"size_modulator: {error}")
     rows = [[float(value) for value in match] for match in
-            re.findall(r"^row (\S+) (\S+) (\S+)", result.stdout, re.M)]
-    bias = [float(value) for value in re.findall(r"^bias (\S+)", result.stdout, re.M)]
-    if result.returncode != 0 or len(rows) != len(TEMPS) or len(bias) != len(TEMPS):
-        sys.exit(f"size_modulator: ngspice failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+            re.findall(r"^row (\S+) (\S+) (\S+)", output, re.M)]
+    bias = [float(value) for value in re.findall(r"^bias (\S+)", output, re.M)]
+    if len(rows) != len(TEMPS) or len(bias) != len(TEMPS):
+        sys.exit(f"size_modulator: ngspice failed:\n{output[-2000:]}")
     return np.column_stack([rows, bias])
 
 

@@ -30,7 +30,6 @@ those two checks have less margin there than printed.
 import argparse
 import math
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -38,7 +37,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import gmid
+from wetherm.spice import SpiceError, simulate
 from netlist import read_subckt
 from size_comparator import check_drawn, junction, table_point
 
@@ -155,10 +156,13 @@ def passives(devices, corners):
         with tempfile.TemporaryDirectory() as folder:
             deck = Path(folder) / "passives.sp"
             deck.write_text("\n".join(lines) + "\n")
-            result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
-        found = re.findall(r"^(res|cap) (\S+) (\S+) (\S+)", result.stdout, re.M)
-        if result.returncode != 0 or len(found) != len(temps) * (len(resistors) + len(capacitors)):
-            sys.exit(f"size_phases: ngspice failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+            try:
+                output = simulate(deck)
+            except SpiceError as error:
+                sys.exit(f"size_phases: {error}")
+        found = re.findall(r"^(res|cap) (\S+) (\S+) (\S+)", output, re.M)
+        if len(found) != len(temps) * (len(resistors) + len(capacitors)):
+            sys.exit(f"size_phases: ngspice failed:\n{output[-2000:]}")
         for _, temp, name, value in found:
             values[(section, float(temp), name.upper())] = float(value)
     return values
