@@ -135,13 +135,25 @@ A deck copied out of a sign-off run folder and run alone gave 0.0045% where the 
 1.26 OTA1 offset above the error budget
 ---------------------------------------
 
-The threshold mismatch of pfet_01v8_lvt (10.9 mV um in the kit, against 3.4 mV um for nfet_01v8) gave OTA1 an input-referred offset sigma of 3.29 mV at tt over 20 seeds, where the error budget allows 0.5 mV, and the top sources contributed more than the 42 um2 input pair. Three attempts followed (`signoff sim signoff/wetherm.toml ota --samples 20` and int1 at slow):
+The threshold mismatch of pfet_01v8_lvt (10.9 mV um in the kit, against 3.4 mV um for nfet_01v8) gave OTA1 an input-referred offset sigma of 3.29 mV at tt over 20 seeds, where the error budget allows 0.5 mV, and the top sources contributed more than the 42 um2 input pair. Three attempts followed (`signoff sim signoff/wetherm.toml ota --samples 20` and int1 at slow). Their first runs, on an earlier OTA, left no records:
 
 1. An 84/1 pair with the tail, top sources and their diode at l = 6 um gave sigma 2.06 mV at tt, but int1 settled in 401.8 ns at slow.
 2. The same with 7 ibias in the tail, 7 in the sinks and 3.5 in the top sources settled in 408.8 ns, so settling was not limited by gm.
-3. A 168/1 pair alone, kept, gives sigma 2.24 mV at tt (2.69 mV at slow, 1.90 mV at fast) and settles in 372 ns at slow.
+3. A 168/1 pair alone, kept, gave sigma 2.24 mV at tt (2.69 mV at slow, 1.90 mV at fast) and settled in 372 ns at slow.
 
-sizing/size_ota.py predicts 2.12 mV at tt from the kit's coefficients. Meeting 0.5 mV would need about 950 um2 per input device, about 2.6 pF of gate against C_i1 = 410 fF. The row stays unmet. At 0.17 C/mV after trim, its 3 sigma of about 7 mV is worth about 1.2 C of the 2.5 C allowed.
+All three were run again on the OTA of commit 29178ec, attempts 1 and 2 with their changes left uncommitted and attempt 3 at commit c0ebc55, whose OTA is the same. The records doc/records/ota1_offset_attempt_1.txt, doc/records/ota1_offset_attempt_2.txt and doc/records/ota1_offset_attempt_3.txt hold the device lines, commands and figures of these runs. Sigma is over 20 samples, and the bound is the worst mean +/- 3 sigma, at slow for each attempt.
+
+=======  =======  =============  ===============  ===============  ==============  ===============
+Attempt  Run      Sigma tt (mV)  Sigma slow (mV)  Sigma fast (mV)  Bound (mV)      int1 slow (ns)
+=======  =======  =============  ===============  ===============  ==============  ===============
+1        29178ec  2.06           2.19             1.94             -6.75 to 6.39   368.3
+2        29178ec  2.02           2.13             1.91             -6.57 to 6.23   379.0
+3        c0ebc55  1.90           2.29             1.63             -7.13 to 6.59   347.9
+=======  =======  =============  ===============  ===============  ==============  ===============
+
+On this OTA the long-channel attempts also settle within 400 ns, but none of the three comes within +/-1.5 mV at any corner. The OTA keeps the 168/1 pair, which has the lowest sigma at tt and fast and the shortest settling.
+
+sizing/size_ota.py predicts 2.12 mV at tt from the kit's coefficients. Meeting 0.5 mV would need about 950 um2 per input device, about 2.6 pF of gate against C_i1 = 410 fF. The row stays unmet, and the sign-off configuration lists the three records as out of reach. At 0.17 C/mV after trim, its 3 sigma of about 7 mV is worth about 1.2 C of the 2.5 C allowed.
 
 1.27 Long PMOS bias devices slowed the first integrator
 -------------------------------------------------------
