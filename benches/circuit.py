@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -13,13 +14,16 @@ from model.blocks import ModelError, conversion, read_parameters, residue_counts
 from wetherm.circuit import (LENGTH, PROBES, WARMUP, CircuitError, deck, figures,  # noqa: E402
                              read_table, setting, write_stream)
 from wetherm.measure import MeasureError  # noqa: E402
-from wetherm.spice import SpiceError, simulate  # noqa: E402
+from wetherm.spice import SpiceError, plain_start_up, simulate  # noqa: E402
 
 
 def main():
     folder, vdd, alpha = setting()
     path, data = deck(folder, vdd, WARMUP)
-    simulate(path, folder / "ngspice.log")
+
+    # The run has no mismatch, and without the HSPICE mode the kit's devices
+    # load about a fifth faster (design notes, circuit bench time).
+    simulate(path, folder / "ngspice.log", start_up=plain_start_up(folder))
 
     time, waves = read_table(data, PROBES)
     values, bits = figures(time, waves, vdd, alpha)
@@ -38,6 +42,8 @@ def main():
         "model_residue_counts": model["residue_counts"],
         "residue_difference_counts": (values["count"] + circuit_residue) - (model["count"] + model["residue_counts"]),
     })
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    values["cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 
