@@ -44,12 +44,12 @@ layout:
 picture: layout
 	$$PYTHON_EXE scripts/plot_frontend.py
 
-test: layout
+test: packages rtl layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/wetherm_frontend.toml
 	signoff run signoff/wetherm.toml
 
-signoff: layout
+signoff: packages layout
 	signoff run signoff/wetherm_frontend.toml
 	signoff run signoff/wetherm.toml
 
@@ -59,9 +59,9 @@ packages:
 
 # one 128-clock conversion of the whole circuit at tt, 1.8 V and 25 C, with
 # the model beside it
-conversion: packages
+conversion: packages layout
 	signoff sim signoff/wetherm.toml circuit --corner tt --at temp=25 -j 1 --out build/conversion
-	$(PYTHON) -m wetherm --expect 25 build/conversion/spec/circuit/*/bitstream.txt
+	$(PYTHON) scripts/conversion.py --expect 25 build/conversion/spec/circuit/*
 
 # each block's shortest bench at the crossings, tabled in doc/crossings.rst;
 # RUN names the run in the table
