@@ -158,7 +158,7 @@ sizing/size_ota.py predicts 2.12 mV at tt from the kit's coefficients. Meeting 0
 1.27 Long PMOS bias devices slowed the first integrator
 -------------------------------------------------------
 
-Moving the tail, top sources and their diode to l = 6 um put about 900 um2 of gate on pb behind a 2 uA diode. Kicks on the tail node then recovered slowly, and int1 at slow rose from 347 to 402 ns. More tail current made it worse (409 ns). The pb devices stay at l = 2 um.
+Moving the tail, top sources and their diode to l = 6 um put about 900 um2 of gate on pb behind a 2 uA diode. Kicks on the tail node then recovered slowly, and int1 at slow rose from 347 to 402 ns. More tail current made it worse (409 ns). The pb devices stay at l = 2 um. On the OTA of commit 29178ec, with its later cascodes and CMFB switches, the same change settles in 368.3 ns and 379.0 ns with more current (1.26), so the slowing no longer holds there. The pb devices stay at l = 2 um for the reasons given in 1.26.
 
 1.28 Switched-capacitor CMFB loads the output over a whole clock
 ----------------------------------------------------------------
@@ -199,7 +199,7 @@ Averaged over +/-0.4 V of swing, the gain at ff_hot_low is 69.6 dB, where the to
 1.34 Tail and top sources short of their ratio
 ----------------------------------------------
 
-The PMOS diode XMPB (4/2) falls in another width bin of the kit's pfet_01v8_lvt model than the tail and top sources, which are 7 um and wider. The tail therefore carries 5.3 ibias at tt and 4.4 ibias at slow instead of 6. Moving every pb device into the wide bin restored 6.0 ibias but slowed int1 at slow to 402.7 ns, as in 1.27, so the binned ratio was kept.
+The PMOS diode XMPB (4/2) falls in another width bin of the kit's pfet_01v8_lvt model than the tail and top sources, which are 7 um and wider. The tail therefore carries 5.3 ibias at tt and 4.4 ibias at slow instead of 6. Moving every pb device into the wide bin restored 6.0 ibias but slowed int1 at slow to 402.7 ns, as in 1.27, so the binned ratio was kept. That run came before the OTA of commit 29178ec and was not repeated on it.
 
 1.35 Co-simulation time reversal on coinciding inputs
 -----------------------------------------------------
