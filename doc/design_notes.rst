@@ -286,6 +286,44 @@ The long-channel readers (0.42/4 NMOS with 3/4 PMOS, and 0.42/1 with 1.26/1) swi
 
 The tables are swept at |VDS| = 0.6 V with widths of 5 um, and stop at 1.8 V of gate drive. XMPC (0.42/12) and the 0.42/8 pull-up pieces of the bias core read 0.14 V low on pcas at ff and 125 C and about half the simulated pull-up current, and the comparator's tail sits at 0.08 to 0.27 V in triode when evaluation starts. The sizing scripts take those currents from one kit operating point each, read gate drive above 1.8 V at 1.8 V, and build pfet_01v8_hvt tables for the kit cells' inputs on demand.
 
+1.52 Circuit bench time-out without margin
+------------------------------------------
+
+Each circuit run took 8 to 10 minutes in the CI runs of ddf2357, under its 20-minute time-out. On a machine of the same kind with every core busy the same runs took 17 to 18 minutes, and two of them timed out. The nine runs at commit 29178ec, run here with 9 to 16 processes on 8 cores, all passed 20 minutes. The time-out is now 60 minutes and is kept at three times the longest run of the last CI run (doc/bench_durations.rst).
+
+The time goes into loading the devices. At tt and 25 C a run takes 288 000 Newton iterations over 38 000 accepted and 13 500 rejected time points, and ngspice's own account gives 75 to 80% of the time to the matrix load and 10 to 20% to the factorisation. About 70% of the accepted points fall within 25 ns of a clock edge, where the phase generator, the comparator and the switches move together. Each change below was tried alone on one whole run at tt and 25 C, with the deck otherwise that of commit 29178ec. The runs shared the machine, so CPU seconds compare only within one batch, and the first batch ran under a heavier load than the others.
+
+=====  ==============================================  ======  ==========  =====  ===========  =========
+Batch  Change                                          CPU, s  Iterations  Count  Ideal count  Corrected
+=====  ==============================================  ======  ==========  =====  ===========  =========
+1      none                                            1233    287 154     60     60.59165     60.59490
+1      ``.option klu``                                 987     287 564     61     60.59186     60.59320
+1      step and largest step 50 ns                     1200    279 516     60     60.59207     60.59521
+1      start-up file without the HSPICE mode           975     288 538     61     60.59187     60.59326
+2      KLU, no HSPICE mode                             809     289 062     61     60.59144     60.59313
+2      KLU, no HSPICE mode, ``bypass=1``               540     290 510     60     60.59526     60.44405
+2      KLU, no HSPICE mode, largest step 100 ns        709     276 089     61     60.59165     60.59294
+3      KLU, no HSPICE mode, largest step 100 ns        735     276 089     61     60.59165     60.59294
+3      the same with the HSPICE mode                   917     275 070     60     60.59290     60.59494
+3      KLU, no HSPICE mode, largest step 500 ns        771     277 834     57     60.58858     56.65803
+3      KLU, no HSPICE mode, 100 ns, ``itl4=25``        800     276 089     61     60.59165     60.59294
+3      KLU, no HSPICE mode, 100 ns, ``trtol=10``       770     276 089     61     60.59165     60.59294
+=====  ==============================================  ======  ==========  =====  ===========  =========
+
+KLU cuts the factorisation by about half, and the run without the HSPICE mode loads its devices about a fifth faster (batch 3). Device bypass saves a third but moves the residue-corrected count by 0.15, and a 500 ns largest step loses four counts, so neither is used. The 100 ns step saves only 4% of the iterations, and with the 500 ns failure in view the step stays at 20 ns. itl4 leaves every time point where it was, so the rejections come from the truncation error, and trtol has no effect because the deck's xtrtol sets the tolerance of every device. The count flips between 60 and 61 where the state sits at a decision, and the residue-corrected count moves by 0.002.
+
+The circuit bench now runs on KLU with a start-up file without the HSPICE mode, which it may because it draws no mismatch. In batch 2 that took 809 CPU seconds against 1233 for the old deck in batch 1. The nine runs of both decks are compared in section 5. Reaching the plan's 3 CPU minutes would need about a fourth of today's device loads, which no solver setting gives. `make warmup` uses the same deck and was not run again.
+
+1.53 Main job failed on a fresh clone
+-------------------------------------
+
+`make conversion` needed the drawn front end, which only `make all` or `make test` built, so on a fresh clone it stopped at once with no file build/layout/wetherm_frontend.gds. `make conversion` and `make test` now build the layout, the controller and the Python packages that they need.
+
+1.54 Main job read 3.25 C off without saying why
+------------------------------------------------
+
+At tt and 25 C the main job printed 21.75 C from a count of 60 in 128 clocks. A 128-clock count moves in steps of about 5.5 C, and the same run's residue-corrected count (60.59) reads 25.04 C. The main job now prints the temperature of the plain count with the size of one count, the first integrator's residue and the residue-corrected reading beside it (scripts/conversion.py).
+
 2 Open points
 =============
 

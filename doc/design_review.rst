@@ -136,3 +136,33 @@ The first cuts of the bias core and front end were read and their benches rerun 
      - medium
      - Comparator bench, comparator repaired for offset and hysteresis, ph1c 3 ns after ph1 from an RC delay
      - comparator_offset, worst 1.74 mV over 20 seeds at each corner (the CI run on a clean clone of commit ddf2357); phases bench ph1c delay 2.2 to 5.0 ns over the corners; the circuit bench's controller count agrees with bs read before each ph1 edge in all nine runs of that CI run and of the CI run of 4689a28, and differed by one once at fast and -40 C in the CI run of a22aa20 (listed as cosim_count_check)
+
+4 Review of the sign-off at commit 29178ec
+==========================================
+
+A second machine of the same kind ran the CI job on a clean clone of commit 29178ec and the main job on a fresh clone. The table below gives each finding with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - G1
+     - With every core busy, two circuit runs took more than their 20-minute time-out, so the sign-off failed on a machine twice as slow
+     - high
+     - Circuit bench on KLU without the HSPICE mode (design notes 1.52), and every command bench's time-out at least three times its longest run in a CI run with all cores busy
+     - doc/bench_durations.rst from the CI run on a clean clone of CIRUN, with each command bench's time-out beside its longest run and the CPU minutes of the whole job against 150
+   * - G2
+     - `make conversion` stopped at once on a fresh clone, because the front end's layout had not been built
+     - high
+     - `make conversion` and `make test` build the layout, the controller and the packages that they need (design notes 1.53)
+     - `make conversion` as the first command in a fresh clone with an empty HOME, at CONVRUN
+   * - G4
+     - The main job printed 21.75 C for a conversion at 25 C, a 128-clock count in steps of about 5.5 C, without saying so
+     - medium
+     - The main job prints the plain count's temperature with the size of one count, and the residue-corrected reading beside it (design notes 1.54)
+     - tests/test_conversion.py; `make conversion` in a fresh clone at CONVRUN
