@@ -82,7 +82,8 @@ CIN2  inn2  0     20f
 .ic v(xota1.cmfb)=0.7 v(outp1)={@VDD@/2} v(outn1)={@VDD@/2}
 +   v(xota2.cmfb)=0.7 v(outp2)={@VDD@/2} v(outn2)={@VDD@/2}
 
-.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6
+* KLU takes about a fifth off this transient's CPU time
+.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 klu
 
 .control
 set num_threads=1
