@@ -128,15 +128,20 @@ module wetherm_model (
         x2 = 0.0;
     end
 
+    // A case statement, because a loop over the lines took half of the
+    // model's run time in Icarus. A line at x or z reads as not one-hot.
     function automatic int state_of(logic [7:0] onehot);
-        int state = -1;
-        for (int index = 0; index < 8; index++)
-            if (onehot[index] === 1'b1) begin
-                if (state >= 0)
-                    return -1;
-                state = index;
-            end
-        return state;
+        case (onehot)
+            8'b0000_0001: return 0;
+            8'b0000_0010: return 1;
+            8'b0000_0100: return 2;
+            8'b0000_1000: return 3;
+            8'b0001_0000: return 4;
+            8'b0010_0000: return 5;
+            8'b0100_0000: return 6;
+            8'b1000_0000: return 7;
+            default:      return -1;
+        endcase
     endfunction
 
     function automatic real gaussian();
