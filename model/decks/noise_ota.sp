@@ -63,10 +63,6 @@ RCM   cset  xota.cmfb 100meg noisy=0
 .control
 set num_threads=1
 option temp=25
-op
-let common = (v(x1p) + v(x1n))/2
-let differential = v(x1p) - v(x1n)
-echo "ota1 op common $&common differential $&differential"
 noise v(x1p, x1n) vsup dec 10 1k 10g
 let noise_x1 = onoise_total
 echo "noise x1 $&noise_x1"
