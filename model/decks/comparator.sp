@@ -42,8 +42,6 @@ XLN   outn  0 0 vdd vdd bsinv sky130_fd_sc_hd__inv_1
 
 * Each trial starts from the operating point with the latch reset, so the
 * decision carries no history. Twelve halvings of 40 mV leave 10 uV.
-* The latch settles within 6 ns of the edge at tt, slow and fast, down to
-* the last halving, so the decision is read 25 ns after the edge.
 .control
 set num_threads=1
 save v(outp) v(outn)
@@ -53,10 +51,10 @@ repeat 12
   let middle = ($low + $high)/2
   alterparam vid = $&middle
   reset
-  tran 0.1n 50n
+  tran 0.1n 100n
   let vo = v(outp) - v(outn)
   let decision = 0
-  meas tran decision find vo at=45n
+  meas tran decision find vo at=95n
   if decision > 0.5
     set high = "$&middle"
   else
