@@ -42,10 +42,8 @@ CRT   rt    0     1p
 
 .nodeset v(pbias)={@VDD@-0.75} v(pcas)={@VDD@-0.95}
 
-* KLU gives wrong .noise results; the sparse solver is used. Plain Newton
-* iteration fails on every operating point here, so each goes straight to
-* gmin stepping.
-.option sparse noopiter
+* KLU gives wrong .noise results; the sparse solver is used.
+.option sparse
 
 .control
 set num_threads=1
