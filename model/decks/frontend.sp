@@ -61,11 +61,6 @@ RD7   d7    dem7  1k
 * 40 uV at 125 C, 0.2 C of reading; these agree within 0.1 uV.
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
 
-* Plain Newton iteration fails at -40 C in most DEM states, and gmin
-* stepping starts again from zero, so the operating point goes to it
-* directly.
-.option noopiter
-
 .control
 set num_threads=1
 set wr_singlescale
