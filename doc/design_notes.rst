@@ -274,6 +274,31 @@ The long-channel readers (0.42/4 NMOS with 3/4 PMOS, and 0.42/1 with 1.26/1) swi
 
 The tables are swept at |VDS| = 0.6 V with widths of 5 um, and stop at 1.8 V of gate drive. XMPC (0.42/12) and the 0.42/8 pull-up pieces of the bias core read 0.14 V low on pcas at ff and 125 C and about half the simulated pull-up current, and the comparator's tail sits at 0.08 to 0.27 V in triode when evaluation starts. The sizing scripts take those currents from one kit operating point each, read gate drive above 1.8 V at 1.8 V, and build pfet_01v8_hvt tables for the kit cells' inputs on demand.
 
+1.52 CPU time of the model bench
+--------------------------------
+
+One model run took 38 CPU seconds at tt at c597caa, counted as the user and system time of its child processes with other jobs sharing the machine. The front-end sweep took 10 s, the two-OTA transient 16 s, the comparator search 4 s, the two noise decks 3.6 s and the 54 model runs with their two compiles 4.7 s. The front-end sweep spends 95% of its Newton iterations on its eight operating points at -40 C, where dynamic gmin stepping fails before true gmin stepping converges.
+
+The resolution figure follows the smallest change of an emitter voltage, because one changed decision in a 4096-clock conversion can shift its count. Random changes of 1 nV rms to the emitter voltages of the tt run at c597caa moved the resolution by 0.007 C in one of three draws, and changes of 10 nV moved it in all three, by up to 0.009 C. The front-end sweep therefore keeps its solver and its path. The OTA, comparator and noise decks hand on six digits, and changes of 5e-6 in both OTA gains of sample 2 at c597caa left the resolution as it was.
+
+A kept try holds every error and resolution figure, emitter voltage and count of the bench against the runs of c597caa at tt, slow and fast without mismatch and for samples 1 and 2 at tt. Under the load of other jobs the CPU time of one deck varied by up to a factor of two, so each deck time below is the least of alternating runs, whose number is given.
+
+1. KLU in the two-OTA transient, kept (86e6600). The deck took 16.7 s against 20.4 s at tt (three runs each). The offsets without mismatch moved by 3e-13 V about zero, and one OTA gain of sample 2 in its last printed digit.
+2. A case statement in place of a loop to decode the DEM state in the model, kept (6e58cdb). A 4096-clock model run took 0.069 s against 0.110 s (five runs each) with the same count and residue, and every count of the bench is the same. A line at x or z now reads as not one-hot.
+3. The OTA1 noise deck without its separate operating point, kept (f3be6e9). That operating point repeated the one that .noise computes, and both needed true gmin stepping. The deck's iterations fell from 4606 to 2303 and its time from 1.28 to 0.86 s (four runs each), with the same noise to eleven digits. The deck no longer prints OTA1's operating point.
+4. The front-end sweep from 125 C down to -40 C, tried on c597caa and not kept. Dynamic gmin stepping converges at 125 C, so the sweep's iterations fell from 19551 to 8660 and its time from 9.8 to 5.5 s (two runs each). The emitter voltages moved by up to 15 nV at tt and 45 nV at fast, the trimmed error by 3e-5 C, and the resolution by 0.0056 C at tt and 0.0035 C at fast.
+5. KLU in the front-end sweep, tried on c597caa and not kept. It took 11.5 s against 9.8 s (two runs each) and moved the emitter voltages by up to 2.7 nV.
+6. noopiter in the front-end sweep (d3df0f9), reverted (127fa58). It saved 4% of the sweep's iterations and held the five runs, but for seeds 3 and 6 of seeds 3 to 7 an emitter voltage moved in its last digit.
+7. noopiter in the front-end noise deck (8c7555c), reverted (9a888bf). It saved 22% of the deck's iterations, but at fast gmin stepping converged elsewhere, and the noise of dVBE and of VBE_R moved by 4e-5 and 2e-4 of their values.
+8. KLU in the comparator search, tried on c597caa and not kept. It took 3.89 s against 3.79 s (four runs each) with the same offsets.
+9. A 1 ns maximum step in the comparator trials, tried on c597caa and not kept. The search took 2.0 s against 3.9 s in one run each, but the offset moved by up to 30 uV.
+10. Comparator trials ending 30 ns after the clock edge (7998111), reverted (5731aef). The search took 2.6 s against 3.8 s (three runs each) with the same offsets at tt, at fast and for seeds 1 to 12, but at slow without mismatch the first trial, at zero input, had not decided 25 ns after the edge.
+11. A 10 ns maximum step in the two-OTA transient, tried on c597caa and not kept. It saved 4% of the iterations and moved the OTA gain without mismatch from 7203.18 to 7203.33.
+12. itl4 = 40 in the two-OTA transient, tried on c597caa, changed nothing. Its 970 rejected time points fail on truncation error, not on convergence.
+13. A vvp start costs about 9 ms and a model compile 16 ms, 0.5 s a run for 54 starts and two compiles, so both stay as they are. Every deck already saves only the vectors it reads.
+
+With the three kept tries, one model run took 39.0 s against 46.6 s at tt (four runs each), 35.3 s against 48.5 s at slow (two runs each) and 33.6 s against 40.7 s at fast (three runs each), comparing f3be6e9 with c597caa in alternating runs. model.blocks.conversion at tt at f3be6e9 gives the counts of c597caa at -40, 25 and 125 C (49, 61 and 79), with residues within 3e-10 count.
+
 2 Open points
 =============
 
