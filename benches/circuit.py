@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ from model.blocks import ModelError, conversion, read_parameters, residue_counts
 from wetherm.circuit import (LENGTH, PROBES, WARMUP, CircuitError, deck, figures,  # noqa: E402
                              read_table, setting, write_stream)
 from wetherm.measure import MeasureError  # noqa: E402
-from wetherm.spice import SpiceError, plain_start_up, simulate  # noqa: E402
+from wetherm.spice import SpiceError, cpu_seconds, plain_start_up, simulate  # noqa: E402
 
 
 def main():
@@ -42,8 +41,7 @@ def main():
         "model_residue_counts": model["residue_counts"],
         "residue_difference_counts": (values["count"] + circuit_residue) - (model["count"] + model["residue_counts"]),
     })
-    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    values["cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
+    values["cpu_s"] = cpu_seconds()
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

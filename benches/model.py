@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from model.blocks import (TEMPERATURES, ModelError, block_runs, compile_model, parameters,  # noqa: E402
                           residue_counts, run_model, setting, write_parameters)
 from wetherm.decode import DecodeError, temperature_from_mu  # noqa: E402
+from wetherm.spice import cpu_seconds  # noqa: E402
 
 TRIM_C = 25.0
 
@@ -117,6 +118,7 @@ def main():
         "poly_noise_uv": blocks.noise["noise_poly"] * 1e6,
         "block_runs_s": simulated,
         "run_s": time.time() - started,
+        "cpu_s": cpu_seconds(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -90,3 +91,9 @@ def simulate(deck, log=None, start_up=None):
         said = f", '{failure[0].strip()}'" if failure else ""
         raise SpiceError(f"ngspice failed on {deck.name} (exit {result.returncode}{said}); see {log}\n{text[-1500:]}")
     return text
+
+
+def cpu_seconds():
+    """User and system time of this process and every child it waited for."""
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
