@@ -13,16 +13,13 @@ from model.blocks import ModelError, conversion, read_parameters, residue_counts
 from wetherm.circuit import (LENGTH, PROBES, WARMUP, CircuitError, deck, figures,  # noqa: E402
                              read_table, setting, write_stream)
 from wetherm.measure import MeasureError  # noqa: E402
-from wetherm.spice import SpiceError, cpu_seconds, plain_start_up, simulate  # noqa: E402
+from wetherm.spice import SpiceError, cpu_seconds, simulate  # noqa: E402
 
 
 def main():
     folder, vdd, alpha = setting()
     path, data = deck(folder, vdd, WARMUP)
-
-    # The run has no mismatch, and without the HSPICE mode the kit's devices
-    # load about a fifth faster (design notes, circuit bench time).
-    simulate(path, folder / "ngspice.log", start_up=plain_start_up(folder))
+    simulate(path, folder / "ngspice.log")
 
     time, waves = read_table(data, PROBES)
     values, bits = figures(time, waves, vdd, alpha)

@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from wetherm.circuit import (LENGTH, PROBES, WARMUP, CircuitError, deck, figures,  # noqa: E402
                              read_table, setting)
 from wetherm.measure import MeasureError  # noqa: E402
-from wetherm.spice import SpiceError, plain_start_up, simulate  # noqa: E402
+from wetherm.spice import SpiceError, simulate  # noqa: E402
 
 RAMP_US = 10000.0
 KEPT_US = 5.0
@@ -58,7 +58,7 @@ def main():
     path, _ = deck(folder, vdd, WARMUP, ramp_us=RAMP_US, clock_us=2 * stop, release_us=2 * stop,
                    stop_us=stop, name="ramp", saves="all",
                    analysis=f"tran 1u {stop}u {RAMP_US}u 1u uic\nset filetype=ascii\nwrite {ramp_raw}")
-    simulate(path, start_up=plain_start_up(folder))
+    simulate(path)
     state = last_voltages(ramp_raw)
     initial = "\n".join(f".ic v({name})={value:.9g}" for name, value in sorted(state.items())
                         if name.lower() not in ("vsup", "vdig", "ckin", "rst", "start"))
@@ -68,7 +68,7 @@ def main():
     path, data = deck(folder, vdd, WARMUP, ramp_us=0, clock_us=0.5, release_us=RELEASE_US,
                       stop_us=stop, name="conversions", initial=initial,
                       analysis=f"tran 20n {stop}u 0 20n")
-    simulate(path, start_up=plain_start_up(folder))
+    simulate(path)
 
     time, waves = read_table(data, PROBES)
     first, _ = figures(time, waves, vdd, alpha, conversion=0)

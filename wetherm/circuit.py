@@ -87,7 +87,7 @@ def deck(folder, vdd, warmup, ramp_us=1.0, clock_us=0.5, release_us=RESET_RELEAS
 {kit_cells([modulator, analog, "sky130_fd_sc_hd__buf_2"], set(subcircuits(netlist)))}
 .include {ROOT / "circuits/wetherm_modulator.sp"}
 .include {ROOT / "circuits/wetherm_analog.sp"}
-.option method=gear klu
+.option method=gear
 
 * supplies, analog top alone on VDD
 VSUP  vsup   0      {supply}
