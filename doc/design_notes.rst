@@ -312,7 +312,23 @@ Batch  Change                                          CPU, s  Iterations  Count
 
 KLU cuts the factorisation by about half, and the run without the HSPICE mode loads its devices about a fifth faster (batch 3). Device bypass saves a third but moves the residue-corrected count by 0.15, and a 500 ns largest step loses four counts, so neither is used. The 100 ns step saves only 4% of the iterations, and with the 500 ns failure in view the step stays at 20 ns. itl4 leaves every time point where it was, so the rejections come from the truncation error, and trtol has no effect because the deck's xtrtol sets the tolerance of every device. The count flips between 60 and 61 where the state sits at a decision, and the residue-corrected count moves by 0.002.
 
-The circuit bench now runs on KLU with a start-up file without the HSPICE mode, which it may because it draws no mismatch. In batch 2 that took 809 CPU seconds against 1233 for the old deck in batch 1. The nine runs of both decks are compared in section 5. Reaching the plan's 3 CPU minutes would need about a fourth of today's device loads, which no solver setting gives. `make warmup` uses the same deck and was not run again.
+KLU with a start-up file without the HSPICE mode was then run at all nine points (commit 36c21db) beside the deck of commit 29178ec, whose nine runs gave the figures of the CI run of ddf2357 again, residue differences included. Eight runs held, as the table below gives, at 806 to 1024 CPU seconds with eighteen processes on 8 cores. At fast and -40 C the run stopped: the controller counted 46 where bs carried 49 ones. At three clocks bs fell 0.3 to 0.5 ns before ph1 rose, in one time step of 0.47 ns, while the comparator was in reset with both NAND latch inputs held at VDD. A static latch cannot flip there, so the solver took the other stable state of the latch. The same stop, by one count at the same corner, was seen once in the CI run of a22aa20 on the sparse solver. The circuit bench is back on the sparse solver with the HSPICE mode, and the stop stays listed as cosim_count_check.
+
+=======  =====  ====================  ====================  ======================
+Corner   T, C   Count, old / new      Ideal, old / new      Corrected, old / new
+=======  =====  ====================  ====================  ======================
+tt       -40    49 / 48               48.6719 / 48.6724     48.6692 / 48.6710
+tt       25     60 / 61               60.5916 / 60.5914     60.5949 / 60.5931
+tt       125    78 / 78               78.3483 / 78.3483     78.3519 / 78.3518
+slow     -40    49 / 49               48.6421 / 48.6429     48.6408 / 48.6414
+slow     25     60 / 60               60.5425 / 60.5427     60.5435 / 60.5440
+slow     125    78 / 78               78.2702 / 78.2702     78.2708 / 78.2709
+fast     -40    49 / stopped          48.7065 / none        48.7076 / none
+fast     25     61 / 61               60.6482 / 60.6481     60.6529 / 60.6517
+fast     125    78 / 78               78.4347 / 78.4347     78.4308 / 78.4308
+=======  =====  ====================  ====================  ======================
+
+Reaching the plan's 3 CPU minutes would need about a fourth of today's device loads, which no solver setting tried here gives. The circuit bench's time is therefore left as it was, its time-out is raised to 60 minutes, and the whole job's CPU time is printed by CI and kept in doc/bench_durations.rst.
 
 1.53 Main job failed on a fresh clone
 -------------------------------------
