@@ -23,7 +23,7 @@ and Python turns a count or a bitstream into μ and temperature through a polyno
 
 ## 2 Results
 
-The figures below come from `.ci/run` on a clean clone of commit ddf2357 on 2026-12-23, with an empty HOME. That run ended in SIGNOFF OPEN, with OTA1's offset, a project row shown out of reach by three recorded attempts, as its only open item, and took 24 minutes of wall time and 168 CPU minutes on 8 cores, with nothing else running. The front end is simulated from its extracted layout (capacitance only) in every bench, the other blocks are schematics with estimated wire loads, and the accuracy rows come from the real-number model fed by block simulations at each corner and sample. The datasheet (doc/datasheet.rst) gives every row with its view.
+The figures below come from `.ci/run` on a clean clone of commit @CIRUN@ on 2026-12-23, with an empty HOME. That run ended in SIGNOFF OPEN, with OTA1's offset, a project row that three recorded attempts show out of reach (doc/records), as its only open item, and took @WALL@ minutes of wall time and @CPU@ CPU minutes on 8 cores@SHARED@. The front end is simulated from its extracted layout (capacitance only) in every bench, the other blocks are schematics with estimated wire loads, and the accuracy rows come from the real-number model fed by block simulations at each corner and sample. The datasheet (doc/datasheet.rst) gives every row with its view.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -46,7 +46,7 @@ The figures below come from `.ci/run` on a clean clone of commit ddf2357 on 2026
 | flow fast setup and hold slack | at least 0 ns | 509.0 ns, 0.22 ns | 5% derate |
 | comparator_offset (project row) | at most 10 mV | 1.74 mV | fast, worst of 20 seeds at each corner |
 | ota_gain (project row) | at least 70 dB | 74.9 dB | slow |
-| ota1_offset (project row) | within ±1.5 mV, mean ± 3 sigma | -7.1 mV | slow, 20 seeds at each corner; unmet after three attempts |
+| ota1_offset (project row) | within ±1.5 mV, mean ± 3 sigma | -7.1 mV | slow, 20 seeds at each corner; out of reach after three recorded attempts |
 | residue_agreement (project row) | within ±0.025 count | +0.0086 count | fast, -40 C, worst of nine |
 | fit_typical (project row) | at most 0.1 C | 0.002 C | tt, model without mismatch |
 
@@ -92,7 +92,8 @@ The following do not meet a target of the plan, and each stands in signoff/pendi
 - The bias op-amp's offset is worth about 0.4 C at 3 sigma after trim, against the error budget's 0.2 C, and its tail has no headroom left at ss, 1.62 V, 125 C.
 - Each OTA draws about 30 uA at tt and 25 C, against budgets of 20 and 10 uA, and every bias follows the PTAT I_B. The specification's limit at tt and 25 C is met.
 - At ff, 1.62 V and 125 C the OTA's gain averaged over a swing of ±0.4 V is 69.6 dB.
-- The circuit bench took 7.9 to 10.4 minutes a run in CI, with the other runs sharing the machine, against the plan's 3 minutes.
+- The circuit bench took @CIRCUIT@ a run in CI, with the other runs sharing the machine, against the plan's 3 CPU minutes. No solver setting tried held at all nine points (doc/design_notes.rst 1.52), so its time-out is 60 minutes, three times the longest run seen with every core busy.
+- At fast and -40 C the controller's count has twice differed from the decisions on bs, once in the CI run of a22aa20 and once on the KLU solver, where the solver flipped the comparator's NAND latch within one time step.
 - The loop and int1 benches start the OTA common-mode feedback from initial conditions, and the second integrator's summing node settles slowly after power-up.
 
 The stretch bound of ±1.0 C on the trimmed error is missed, from the mismatch of Q_L against Q_R, whose temperature exponent the kit ties to it (doc/design_notes.rst 1.47). The design notes (doc/design_notes.rst) give each design failure with its cause and fix.
@@ -103,7 +104,19 @@ On a fresh machine with the kit and tools installed, the main job, one 128-clock
 
     make conversion
 
-It runs for about 10 minutes and also prints the count that the decoder's fit expects at 25 C. A count or a bitstream file is decoded by
+As the first command in a fresh clone it builds the layout and installs the Python packages that it needs. It ran for 26 minutes of wall time (23 CPU minutes, with the CI job sharing the machine) in a fresh clone of commit 6d9f7ca with an empty HOME, and printed the following. A 128-clock count moves in steps of about 5.5 C, so the plain count reads a few degrees off. The circuit bench also reads the first integrator's final residue, which the product cannot read, and the count plus that residue gives the reading that the charge balance sets.
+
+```
+count       = 60 of 128
+mu          = 0.468750
+temperature = 21.75 C from the count, in steps of 5.53 C a count
+residue     = +0.5949 count, the first integrator's final state
+corrected   = 60.5949 of 128, 25.04 C
+model       = 61 of 128, corrected 60.5882
+expected    = 60.5882 of 128 at 25 C by the decoder's fit
+```
+
+A count or a bitstream file is decoded by
 
     python3 -m wetherm --count 60 --clocks 128
     python3 -m wetherm tests/cases/stream_25c.txt
@@ -111,6 +124,8 @@ It runs for about 10 minutes and also prints the count that the decoder's fit ex
 The tests, pytest and the two sign-off runs, are
 
     make test
+
+which also builds the controller, the layout and the Python packages that they need.
 
 Other targets, all outside CI:
 
@@ -127,7 +142,7 @@ After `make test`, `make datasheet RUN="..."` redraws the datasheet's curves (do
 
 ## 5 Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/wetherm.toml` judges every row of the specification, the project's own rows and three planted faults, and `signoff run signoff/wetherm_frontend.toml` judges the drawn front end alone (DRC, LVS, extraction, its ratio row and the planted layout fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending. CI (.ci/run) installs the Python packages, builds the gm/ID tables, the controller and the front-end layout, runs `make test` and prints signoff/pending.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/wetherm.toml` judges every row of the specification, the project's own rows and three planted faults, and `signoff run signoff/wetherm_frontend.toml` judges the drawn front end alone (DRC, LVS, extraction, its ratio row and the planted layout fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending. CI (.ci/run) installs the Python packages, builds the gm/ID tables, the controller and the front-end layout, runs `make test`, prints the CPU minutes of the whole job, which the plan holds within 150, and prints signoff/pending. doc/bench_durations.rst gives each bench's runs, wall time, CPU time where the bench prints it, and time-out.
 
 ## 6 Tools and packages
 
