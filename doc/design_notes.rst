@@ -289,7 +289,7 @@ The tables are swept at |VDS| = 0.6 V with widths of 5 um, and stop at 1.8 V of 
 1.52 Circuit bench time-out without margin
 ------------------------------------------
 
-Each circuit run took 8 to 10 minutes in the CI runs of ddf2357, under its 20-minute time-out. On a machine of the same kind with every core busy the same runs took 17 to 18 minutes, and two of them timed out. The nine runs at commit 29178ec, run here with 9 to 16 processes on 8 cores, all passed 20 minutes. The time-out is now 60 minutes and is kept at three times the longest run of the last CI run (doc/bench_durations.rst).
+Each circuit run took 8 to 10 minutes in the CI runs of ddf2357, under its 20-minute time-out. On a machine of the same kind with every core busy the same runs took 17 to 18 minutes, and two of them timed out. The nine runs at commit 29178ec, run here with 9 to 16 processes on 8 cores, all passed 20 minutes. In the CI run on a clean clone of 6d9f7ca, on a machine then much slower, the longest circuit run took 28.6 minutes (25.9 CPU minutes). The time-out is now 90 minutes, three times that run (doc/bench_durations.rst).
 
 The time goes into loading the devices. At tt and 25 C a run takes 288 000 Newton iterations over 38 000 accepted and 13 500 rejected time points, and ngspice's own account gives 75 to 80% of the time to the matrix load and 10 to 20% to the factorisation. About 70% of the accepted points fall within 25 ns of a clock edge, where the phase generator, the comparator and the switches move together. Each change below was tried alone on one whole run at tt and 25 C, with the deck otherwise that of commit 29178ec. The runs shared the machine, so CPU seconds compare only within one batch, and the first batch ran under a heavier load than the others.
 
@@ -328,7 +328,7 @@ fast     25     61 / 61               60.6482 / 60.6481     60.6529 / 60.6517
 fast     125    78 / 78               78.4347 / 78.4347     78.4308 / 78.4308
 =======  =====  ====================  ====================  ======================
 
-Reaching the plan's 3 CPU minutes would need about a fourth of today's device loads, which no solver setting tried here gives. The circuit bench's time is therefore left as it was, its time-out is raised to 60 minutes, and the whole job's CPU time is printed by CI and kept in doc/bench_durations.rst.
+Reaching the plan's 3 CPU minutes would need about a fourth of today's device loads, which no solver setting tried here gives. The circuit bench's time is therefore left as it was, its time-out is raised to 90 minutes, and the whole job's CPU time is printed by CI and kept in doc/bench_durations.rst.
 
 1.53 Main job failed on a fresh clone
 -------------------------------------

@@ -23,7 +23,7 @@ and Python turns a count or a bitstream into μ and temperature through a polyno
 
 ## 2 Results
 
-The figures below come from `.ci/run` on a clean clone of commit @CIRUN@ on 2026-12-23, with an empty HOME. That run ended in SIGNOFF OPEN, with OTA1's offset, a project row that three recorded attempts show out of reach (doc/records), as its only open item, and took @WALL@ minutes of wall time and @CPU@ CPU minutes on 8 cores@SHARED@. The front end is simulated from its extracted layout (capacitance only) in every bench, the other blocks are schematics with estimated wire loads, and the accuracy rows come from the real-number model fed by block simulations at each corner and sample. The datasheet (doc/datasheet.rst) gives every row with its view.
+The figures below come from `.ci/run` on a clean clone of commit 6d9f7ca on 2026-12-23, with an empty HOME. That run ended in SIGNOFF OPEN, with OTA1's offset, a project row that three recorded attempts show out of reach (doc/records), as its only open item, and took 53 minutes of wall time and 374 CPU minutes on 8 cores, sharing the machine with a fresh-clone `make conversion` for its first 26 minutes. The machine was much slower than in earlier runs: each circuit run took 24 to 29 minutes where the CI run of ddf2357 saw 8 to 10, and the job's CPU time is more than twice the plan's 150 minutes. The front end is simulated from its extracted layout (capacitance only) in every bench, the other blocks are schematics with estimated wire loads, and the accuracy rows come from the real-number model fed by block simulations at each corner and sample. The datasheet (doc/datasheet.rst) gives every row with its view.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -92,7 +92,7 @@ The following do not meet a target of the plan, and each stands in signoff/pendi
 - The bias op-amp's offset is worth about 0.4 C at 3 sigma after trim, against the error budget's 0.2 C, and its tail has no headroom left at ss, 1.62 V, 125 C.
 - Each OTA draws about 30 uA at tt and 25 C, against budgets of 20 and 10 uA, and every bias follows the PTAT I_B. The specification's limit at tt and 25 C is met.
 - At ff, 1.62 V and 125 C the OTA's gain averaged over a swing of ±0.4 V is 69.6 dB.
-- The circuit bench took @CIRCUIT@ a run in CI, with the other runs sharing the machine, against the plan's 3 CPU minutes. No solver setting tried held at all nine points (doc/design_notes.rst 1.52), so its time-out is 60 minutes, three times the longest run seen with every core busy.
+- The circuit bench took 24 to 29 minutes of wall time and 22 to 26 CPU minutes a run in CI, with the other runs sharing the machine, against the plan's 3 CPU minutes. No solver setting tried held at all nine points (doc/design_notes.rst 1.52), so its time-out is 90 minutes, three times the longest run of that CI run.
 - At fast and -40 C the controller's count has twice differed from the decisions on bs, once in the CI run of a22aa20 and once on the KLU solver, where the solver flipped the comparator's NAND latch within one time step.
 - The loop and int1 benches start the OTA common-mode feedback from initial conditions, and the second integrator's summing node settles slowly after power-up.
 
