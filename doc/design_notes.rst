@@ -328,7 +328,7 @@ fast     25     61 / 61               60.6482 / 60.6481     60.6529 / 60.6517
 fast     125    78 / 78               78.4347 / 78.4347     78.4308 / 78.4308
 =======  =====  ====================  ====================  ======================
 
-Reaching the plan's 3 CPU minutes would need about a fourth of today's device loads, which no solver setting tried here gives. The circuit bench's time is therefore left as it was, its time-out is raised to 90 minutes, and the whole job's CPU time is printed by CI and kept in doc/bench_durations.rst.
+Reaching the plan's 3 CPU minutes would need about a fourth of today's device loads, which no solver setting tried here gives. The circuit bench's time is therefore left as it was, its time-out is raised to 90 minutes, and the whole job's CPU time is printed by CI and kept in doc/bench_durations.rst. 1.56 goes on from here and puts the bench on KLU with the HSPICE mode.
 
 1.53 Main job failed on a fresh clone
 -------------------------------------
@@ -364,6 +364,55 @@ A kept try holds every error and resolution figure, emitter voltage and count of
 
 With the three kept tries, one model run took 39.0 s against 46.6 s at tt (four runs each), 35.3 s against 48.5 s at slow (two runs each) and 33.6 s against 40.7 s at fast (three runs each), comparing f3be6e9 with c597caa in alternating runs. model.blocks.conversion at tt at f3be6e9 gives the counts of c597caa at -40, 25 and 125 C (49, 61 and 79), with residues within 3e-10 count.
 
+1.56 Circuit bench: time step, the comparator's latch and KLU
+-------------------------------------------------------------
+
+The runs below were made on the deck of 94e325f with one change each, through the same deck code as the bench, and read by its figures. Runs shared the 8 cores with up to seventeen others, so CPU seconds compare only within one batch; iteration and time-point counts do not depend on the load.
+
+Short runs, the first 12 us at tt and 25 C, five or six at once. Every change except the first is on KLU with the start-up file without the HSPICE mode:
+
+==================================  ==========  ========  ========
+Change                              Iterations  Accepted  Rejected
+==================================  ==========  ========  ========
+none (sparse, HSPICE mode)          20 364      2 676     962
+KLU, no HSPICE mode                 19 890      2 650     947
+and ``abstol=1e-10``                20 192      2 662     994
+and ``vntol=1e-5``                  19 317      2 648     933
+and ``xtrtol=14``                   15 746      1 817     671
+and ``chgtol=1e-13``                11 097      1 352     268
+and ``chgtol=1e-13``, ``xtrtol=14`` 9 482       1 163     177
+and ``chgtol=1e-12``                6 659       963       17
+==================================  ==========  ========  ========
+
+The truncation error of each charge is judged against reltol times the larger of the charge and chgtol. Almost every node of the sensor holds less than chgtol's default of 1e-14 C at full swing: a 50 fF unit at 2 V holds 1e-13 C, a kit gate's output a few 1e-15 C. A larger chgtol therefore takes truncation control away from nearly every node, and the steps across the clock edges grow. Neither current nor voltage tolerance moves the iteration count.
+
+Whole runs:
+
+- chgtol 1e-12, sparse with the HSPICE mode, at all nine points: four runs stopped on a controller count that differed from bs or on an undecided bit, and slow at 25 C counted 54 with a corrected count of 53.67 against 60.54. bs moved while the comparator was in reset at all nine points (11 to 64 times a run).
+- chgtol 1e-13, the same, at all nine points, 651 to 796 CPU seconds with nine to eighteen processes: tt and fast at -40 C stopped on a controller count that differed from bs, and the corrected count fell by 1.5 to 3 counts at slow and -40 C, fast and 25 C, and tt and 25 C. The four runs left held within 0.01 count, but at slow and tt at 125 C bs had moved in reset as well (12 and 8 times); only slow at 25 C and fast at 125 C were free of it.
+- KLU without the HSPICE mode and a 100 ns largest step, at fast and -40 C: corrected count 48.465 against 48.708.
+- KLU without the HSPICE mode and chgtol 1e-15 held at fast and -40 C (49, 48.7069 ideal and 48.7013 corrected), at 1450 CPU seconds, and at tt and 25 C took 79 305 accepted points and 503 147 iterations, twice those of the bench.
+
+In each run whose figures moved, bs changed while ph1c was low, with both NAND inputs of the comparator's latch at VDD, as 1.52 found for KLU without the HSPICE mode: three times in that run at fast and -40 C, ten times with the 100 ns largest step. A step that crosses the edges of the phase generator whole lets the solver land the latch in its other stable state. The circuit bench now stops wherever bs moves while the comparator is in reset (latch_held in wetherm/circuit.py, with tests/test_circuit.py), so such a run fails rather than giving wrong figures. The saved vectors and the d_cosim bridges were not tried: the controller's count changes once a conversion, so its bridge adds no time points.
+
+Both halves of the one change of 1.52 were then run alone at all nine points, eighteen runs at once. The sparse solver without the HSPICE mode flipped the latch at fast and -40 C (bs moved three times in reset) and held the other eight points. KLU with the HSPICE mode held all nine, within 0.0008 count in the ideal count and 0.0018 count in the corrected count of the CI run of ddf2357:
+
+=======  =====  ====================  ====================  ======================
+Corner   T, C   Count, old / new      Ideal, old / new      Corrected, old / new
+=======  =====  ====================  ====================  ======================
+tt       -40    49 / 48               48.6719 / 48.6723     48.6692 / 48.6707
+tt       25     60 / 61               60.5916 / 60.5919     60.5949 / 60.5932
+tt       125    78 / 78               78.3483 / 78.3484     78.3519 / 78.3519
+slow     -40    49 / 49               48.6421 / 48.6428     48.6408 / 48.6411
+slow     25     60 / 60               60.5425 / 60.5426     60.5435 / 60.5440
+slow     125    78 / 78               78.2702 / 78.2702     78.2708 / 78.2710
+fast     -40    49 / 49               48.7065 / 48.7065     48.7076 / 48.7081
+fast     25     61 / 61               60.6482 / 60.6481     60.6529 / 60.6523
+fast     125    78 / 78               78.4347 / 78.4345     78.4308 / 78.4305
+=======  =====  ====================  ====================  ======================
+
+The circuit bench now runs on KLU with the HSPICE mode. In the KLU run at tt and 25 C the factorisation and solve took 13% of the analysis time, against 22% in the sparse run of the first batch, so KLU saves about a tenth of a run; 1.52's first batch saw a fifth. The plan's 3 CPU minutes would need a third to a sixth of today's device loads (a run took 9 CPU minutes in the CI of ddf2357 and 20 here with six runs at once), and every setting tried here that cuts the loads by that much flips the latch.
+
 2 Open points
 =============
 
@@ -374,7 +423,7 @@ The open points below come from the CI run of ddf2357, and each is also listed i
 - OTA1 and OTA2 each draw about 30 uA at tt and 25 C against budgets of 20 and 10 uA (1.30, 1.31).
 - At ff, 1.62 V and 125 C the OTA's gain averaged over +/-0.4 V of swing is 69.6 dB (1.33).
 - After a 1 us supply ramp the second integrator's summing node is still 50 mV above vcm_in 30 us later at tt, because it moves only through C_s2 against the gate of the 168/1 pair, so the first counted clocks start before it settles.
-- The circuit bench took 7.9 to 10.4 minutes a run in the CI run of ddf2357, with the other runs sharing the machine, against the 3 CPU minutes of the plan.
+- The circuit bench took 7.9 to 10.4 minutes a run in the CI run of ddf2357, with the other runs sharing the machine, against the 3 CPU minutes of the plan. Every time-step setting that would bring it there flips the comparator's latch in reset (1.56).
 - The stretch bound of ±1.0 C on the trimmed error is missed, from the PNP mismatch of 1.47.
 
 3 Corners, crossings and power-up

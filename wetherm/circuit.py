@@ -87,7 +87,10 @@ def deck(folder, vdd, warmup, ramp_us=1.0, clock_us=0.5, release_us=RESET_RELEAS
 {kit_cells([modulator, analog, "sky130_fd_sc_hd__buf_2"], set(subcircuits(netlist)))}
 .include {ROOT / "circuits/wetherm_modulator.sp"}
 .include {ROOT / "circuits/wetherm_analog.sp"}
-.option method=gear
+* KLU halves the factorisation and held all nine points within 0.002 count
+* (design notes 1.56). The kit's HSPICE mode stays: without it the
+* comparator's latch flipped in reset at fast and -40 C.
+.option method=gear klu
 
 * supplies, analog top alone on VDD
 VSUP  vsup   0      {supply}
@@ -180,6 +183,27 @@ def controller_count(time, waves, vdd, at):
     return value
 
 
+def latch_held(time, waves, half):
+    """Stop where bs moved while the comparator was in reset.
+
+    With ph1c low both NAND inputs of the comparator's latch sit at VDD, so
+    the latch holds and bs cannot move. A move there is the solver taking the
+    latch's other stable state within one time step (design notes 1.52), and
+    the run's decisions and charges no longer belong to the circuit.
+    """
+    moves = np.sort(np.concatenate([crossings(time, waves["bs"], half, rising=True),
+                                    crossings(time, waves["bs"], half, rising=False)]))
+    decided = crossings(time, waves["xana.ph1c"], half, rising=True)
+    if not len(decided):
+        raise CircuitError("ph1c never rose")
+    moves = moves[moves > decided[0]]
+    held = moves[sample_at(time, waves["xana.ph1c"], moves) < half]
+    if len(held):
+        instants = ", ".join(f"{instant * 1e6:.4f}" for instant in held[:5])
+        raise CircuitError(f"bs moved {len(held)} times while the comparator was in reset (at {instants} us): "
+                           "the solver flipped the latch")
+
+
 def figures(time, waves, vdd, alpha, conversion=0):
     half = vdd / 2
     done = crossings(time, waves["done"], half, rising=True)
@@ -199,6 +223,7 @@ def figures(time, waves, vdd, alpha, conversion=0):
     edges = edges[:LENGTH + 1]
     clock_starts, read_edges = edges[:-1], edges[1:]
     bits = decisions(time, waves["bs"], read_edges, half)
+    latch_held(time, waves, half)
 
     counted = controller_count(time, waves, vdd, done[conversion] + 0.3e-6)
     if counted != int(bits.sum()):
