@@ -87,10 +87,10 @@ def deck(folder, vdd, warmup, ramp_us=1.0, clock_us=0.5, release_us=RESET_RELEAS
 {kit_cells([modulator, analog, "sky130_fd_sc_hd__buf_2"], set(subcircuits(netlist)))}
 .include {ROOT / "circuits/wetherm_modulator.sp"}
 .include {ROOT / "circuits/wetherm_analog.sp"}
-* KLU halves the factorisation and held all nine points within 0.002 count
-* (design notes 1.56). The kit's HSPICE mode stays: without it the
-* comparator's latch flipped in reset at fast and -40 C.
-.option method=gear klu
+* Sparse solver and the kit's HSPICE mode: KLU stopped d_cosim on a time
+* reversal at fast and 25 C, and without the HSPICE mode the comparator's
+* latch flipped in reset at fast and -40 C (design notes 1.56).
+.option method=gear
 
 * supplies, analog top alone on VDD
 VSUP  vsup   0      {supply}
