@@ -328,7 +328,7 @@ fast     25     61 / 61               60.6482 / 60.6481     60.6529 / 60.6517
 fast     125    78 / 78               78.4347 / 78.4347     78.4308 / 78.4308
 =======  =====  ====================  ====================  ======================
 
-Reaching the plan's 3 CPU minutes would need about a fourth of today's device loads, which no solver setting tried here gives. The circuit bench's time is therefore left as it was, its time-out is raised to 90 minutes, and the whole job's CPU time is printed by CI and kept in doc/bench_durations.rst. 1.56 goes on from here and puts the bench on KLU with the HSPICE mode.
+Reaching the plan's 3 CPU minutes would need about a fourth of today's device loads, which no solver setting tried here gives. The circuit bench's time is therefore left as it was, its time-out is raised to 90 minutes, and the whole job's CPU time is printed by CI and kept in doc/bench_durations.rst. 1.56 goes on from here.
 
 1.53 Main job failed on a fresh clone
 -------------------------------------
@@ -411,7 +411,7 @@ fast     25     61 / 61               60.6482 / 60.6481     60.6529 / 60.6523
 fast     125    78 / 78               78.4347 / 78.4345     78.4308 / 78.4305
 =======  =====  ====================  ====================  ======================
 
-The circuit bench now runs on KLU with the HSPICE mode. In the KLU run at tt and 25 C the factorisation and solve took 13% of the analysis time, against 22% in the sparse run of the first batch, so KLU saves about a tenth of a run; 1.52's first batch saw a fifth. The plan's 3 CPU minutes would need a third to a sixth of today's device loads (a run took 9 CPU minutes in the CI of ddf2357 and 20 here with six runs at once), and every setting tried here that cuts the loads by that much flips the latch.
+In the KLU run at tt and 25 C the factorisation and solve took 13% of the analysis time, against 22% in the sparse run of the first batch, so KLU would save about a tenth of a run; 1.52's first batch saw a fifth. The bench was put on KLU with the HSPICE mode (d62d446), and in the CI run on a clean clone of that commit the run at fast and 25 C stopped 0.603 us into the supply ramp on `time reversal (6.03091e-07->6.030709883e-07) in Icarus Shim VPI`: ngspice rejected a time step after d_cosim had already moved the controller on. The trial run at that point had printed the same error, which the trial script, unlike the bench's runner, did not look for. The circuit bench is back on the sparse solver with the HSPICE mode, whose nine runs in the CI run of 6d9f7ca have no move of bs in reset. The plan's 3 CPU minutes would need a third to a sixth of today's device loads (a run took 9 CPU minutes in the CI of ddf2357 and 20 here with six runs at once), and every setting tried here that cuts the loads by that much flips the latch.
 
 2 Open points
 =============
