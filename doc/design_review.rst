@@ -154,7 +154,7 @@ A second machine of the same kind ran the CI job on a clean clone of commit 2917
    * - G1
      - With every core busy, two circuit runs took more than their 20-minute time-out, so the sign-off failed on a machine twice as slow
      - high
-     - Every command bench's time-out at least three times its longest run in a CI run with all cores busy, the circuit bench's at 90 minutes against a longest run of 28.6 minutes; the solver tries of design notes 1.52 brought no change that held at all nine points, and the model bench's block runs take about a fifth less CPU (design notes 1.55)
+     - Every command bench's time-out at least three times its longest run in a CI run with all cores busy, the circuit bench's at 90 minutes against a longest run of 28.6 minutes; the solver and time-step tries of design notes 1.52 and 1.56 brought no change that held at all nine points, and the circuit bench now stops where the solver flips the comparator's latch, and the model bench's block runs take about a fifth less CPU (design notes 1.55)
      - doc/bench_durations.rst from the CI run on a clean clone of 6d9f7ca, with each command bench's time-out beside its longest run and the CPU minutes of the whole job against 150
    * - G2
      - `make conversion` stopped at once on a fresh clone, because the front end's layout had not been built

@@ -92,8 +92,8 @@ The following do not meet a target of the plan, and each stands in signoff/pendi
 - The bias op-amp's offset is worth about 0.4 C at 3 sigma after trim, against the error budget's 0.2 C, and its tail has no headroom left at ss, 1.62 V, 125 C.
 - Each OTA draws about 30 uA at tt and 25 C, against budgets of 20 and 10 uA, and every bias follows the PTAT I_B. The specification's limit at tt and 25 C is met.
 - At ff, 1.62 V and 125 C the OTA's gain averaged over a swing of ±0.4 V is 69.6 dB.
-- The circuit bench took 24 to 29 minutes of wall time and 22 to 26 CPU minutes a run in CI, with the other runs sharing the machine, against the plan's 3 CPU minutes. No solver setting tried held at all nine points (doc/design_notes.rst 1.52), so its time-out is 90 minutes, three times the longest run of that CI run.
-- At fast and -40 C the controller's count has twice differed from the decisions on bs, once in the CI run of a22aa20 and once on the KLU solver, where the solver flipped the comparator's NAND latch within one time step.
+- The circuit bench took 24 to 29 minutes of wall time and 22 to 26 CPU minutes a run in CI, with the other runs sharing the machine, against the plan's 3 CPU minutes. No solver or time-step setting tried held at all nine points (doc/design_notes.rst 1.52, 1.56): each one that cuts the time points by a third or more flipped the comparator's latch, and KLU stopped d_cosim on a time reversal in CI. Its time-out is 90 minutes, three times the longest run of the CI run of 6d9f7ca.
+- At fast and -40 C the controller's count has twice differed from the decisions on bs, once in the CI run of a22aa20 and once on the KLU solver, where the solver flipped the comparator's NAND latch within one time step. The circuit bench now stops wherever bs moves while the comparator is in reset.
 - The loop and int1 benches start the OTA common-mode feedback from initial conditions, and the second integrator's summing node settles slowly after power-up.
 
 The stretch bound of ±1.0 C on the trimmed error is missed, from the mismatch of Q_L against Q_R, whose temperature exponent the kit ties to it (doc/design_notes.rst 1.47). The design notes (doc/design_notes.rst) give each design failure with its cause and fix.
