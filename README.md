@@ -23,7 +23,7 @@ and Python turns a count or a bitstream into μ and temperature through a polyno
 
 ## 2 Results
 
-The figures below come from `.ci/run` on a clean clone of commit 6d9f7ca on 2026-12-23, with an empty HOME. That run ended in SIGNOFF OPEN, with OTA1's offset, a project row that three recorded attempts show out of reach (doc/records), as its only open item, and took 53 minutes of wall time and 374 CPU minutes on 8 cores, sharing the machine with a fresh-clone `make conversion` for its first 26 minutes. The machine was much slower than in earlier runs: each circuit run took 24 to 29 minutes where the CI run of ddf2357 saw 8 to 10, and the job's CPU time is more than twice the plan's 150 minutes. The front end is simulated from its extracted layout (capacitance only) in every bench, the other blocks are schematics with estimated wire loads, and the accuracy rows come from the real-number model fed by block simulations at each corner and sample. The datasheet (doc/datasheet.rst) gives every row with its view.
+The figures below come from `.ci/run` on a clean clone of commit 6d9f7ca on 2026-12-23, with an empty HOME. That run ended in SIGNOFF OPEN, with OTA1's offset, a project row that three recorded attempts show out of reach (doc/records), as its only open item, and took 53 minutes of wall time and 374 CPU minutes on 8 cores, sharing the machine with a fresh-clone `make conversion` for its first 26 minutes. The machine was much slower than in earlier runs: each circuit run took 24 to 29 minutes where the CI run of ddf2357 saw 8 to 10, and the job's CPU time is more than twice the plan's 150 minutes. The CI run on a clean clone of bee4b66 on the same day, with an empty HOME, also ended in SIGNOFF OPEN with the same open item and the same nine circuit counts and ideal counts; it took 56 minutes of wall time and 416 CPU minutes, each circuit run 19 to 29 CPU minutes with the cores busy (doc/bench_durations.rst). The front end is simulated from its extracted layout (capacitance only) in every bench, the other blocks are schematics with estimated wire loads, and the accuracy rows come from the real-number model fed by block simulations at each corner and sample. The datasheet (doc/datasheet.rst) gives every row with its view.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
