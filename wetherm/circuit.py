@@ -66,7 +66,7 @@ def controller(folder, warmup):
     return binary
 
 
-def deck(folder, vdd, warmup, ramp_us=1.0, clock_us=0.5, release_us=RESET_RELEASE_US,
+def deck(folder, vdd, warmup, ramp_us=1.0, clock_us=1.5, release_us=RESET_RELEASE_US,
          stop_us=None, analysis=None, initial="", saves="", name="circuit"):
     """The whole-circuit deck: supply ramp, clock start, reset release and analysis."""
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -87,10 +87,10 @@ def deck(folder, vdd, warmup, ramp_us=1.0, clock_us=0.5, release_us=RESET_RELEAS
 {kit_cells([modulator, analog, "sky130_fd_sc_hd__buf_2"], set(subcircuits(netlist)))}
 .include {ROOT / "circuits/wetherm_modulator.sp"}
 .include {ROOT / "circuits/wetherm_analog.sp"}
-* Sparse solver and the kit's HSPICE mode: KLU stopped d_cosim on a time
-* reversal at fast and 25 C, and without the HSPICE mode the comparator's
-* latch flipped in reset at fast and -40 C (design notes 1.56).
-.option method=gear
+* KLU with the kit's HSPICE mode. The clock starts after the supply ramp:
+* with ph1 riding the ramp across the bridge threshold, a rejected step
+* took d_cosim back in time at fast and 25 C (design notes 1.56, 1.57).
+.option method=gear klu
 
 * supplies, analog top alone on VDD
 VSUP  vsup   0      {supply}

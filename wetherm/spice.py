@@ -12,9 +12,11 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # A run fails on any of these in its output, as well as on a non-zero exit.
 # A failed .meas keeps its old value and an unknown vector echoes nothing,
-# so both void the run.
+# so both void the run. ngspice lowercases the d_cosim file name, so a run
+# folder with capitals leaves the controller unloaded.
 FAILURES = re.compile(r"^\s*Error\b|simulation\(s\) aborted|timestep too small|"
-                      r"no such variable|measure .* failed", re.M | re.I)
+                      r"no such variable|measure .* failed|Unable to open input file|"
+                      r"mismatched XSPICE/co-simulator", re.M | re.I)
 
 
 class SpiceError(RuntimeError):
