@@ -137,8 +137,8 @@ def frontend(run, temperatures):
         (run.folder / f"frontend_{state}").unlink(missing_ok=True)
     steps = np.diff(temperatures)
     step = steps.min() if len(steps) else 1.0
-    path = build(run, "frontend", {"@TSTART@": f"{temperatures[0]:g}", "@TSTOP@": f"{temperatures[-1]:g}",
-                                   "@TSTEP@": f"{step:g}"}, ["bias", "frontend"])
+    path = build(run, "frontend", {"@TSTART@": f"{temperatures[-1]:g}", "@TSTOP@": f"{temperatures[0]:g}",
+                                   "@TSTEP@": f"{-step:g}"}, ["bias", "frontend"])
     simulate(run, path, compatible=False)
     vbe_l = np.zeros((len(temperatures), 8))
     vbe_r = np.zeros((len(temperatures), 8))
@@ -213,7 +213,7 @@ def capacitors(run):
 
 def otas(run):
     """DC gain (V/V) and input offset (V) of OTA1 and OTA2."""
-    path = build(run, "ota", {"@TMAX@": "5n"}, ["bias", "ota", "phases"])
+    path = build(run, "ota", {"@TMAX@": "10n"}, ["bias", "ota", "phases"])
     text = simulate(run, path)
     found = {}
     for index in (1, 2):

@@ -41,31 +41,47 @@ XLN   outn  0 0 vdd vdd bsinv sky130_fd_sc_hd__inv_1
 .option method=gear
 
 * Each trial starts from the operating point with the latch reset, so the
-* decision carries no history. Twelve halvings of 40 mV leave 10 uV.
+* decision carries no history. Ten halvings of 10 mV leave 10 uV, on the
+* grid of twelve halvings of 40 mV. An offset outside 5 mV leaves the
+* bracket at an edge, and the search is then run again over 40 mV.
 .control
 set num_threads=1
 save v(outp) v(outn)
-set low = -0.02
-set high = 0.02
-repeat 12
-  let middle = ($low + $high)/2
-  alterparam vid = $&middle
-  reset
-  tran 0.1n 100n
-  let vo = v(outp) - v(outn)
-  let decision = 0
-  meas tran decision find vo at=95n
-  if decision > 0.5
-    set high = "$&middle"
-  else
-    if decision < -0.5
-      set low = "$&middle"
-    else
-      echo "comparator: no decision at vid = $&middle"
-      quit 1
+set searching = 1
+foreach span 0.005 0.02
+  if $searching > 0
+    set low = -$span
+    set high = $span
+    set left = 10
+    if $span > 0.01
+      set left = 12
+    end
+    while $left > 0
+      let middle = ($low + $high)/2
+      alterparam vid = $&middle
+      reset
+      tran 0.1n 100n
+      let vo = v(outp) - v(outn)
+      let decision = 0
+      meas tran decision find vo at=95n
+      if decision > 0.5
+        set high = "$&middle"
+      else
+        if decision < -0.5
+          set low = "$&middle"
+        else
+          echo "comparator: no decision at vid = $&middle"
+          quit 1
+        end
+      end
+      destroy all
+      let trials = $left - 1
+      set left = "$&trials"
+    end
+    if $low > -$span and $high < $span
+      set searching = 0
     end
   end
-  destroy all
 end
 let offset = -($low + $high)/2
 echo "comparator offset $&offset"

@@ -1,6 +1,6 @@
 * wetherm model block run, emitter voltages of every DEM state over temperature
 * ---------------------------------------------------------------------------
-* frontend.sp    bias core and front end, settled, -40 to 125 C
+* frontend.sp    bias core and front end, settled, 125 to -40 C
 * ---------------------------------------------------------------------------
 
 .include @HEADER@
@@ -61,6 +61,9 @@ RD7   d7    dem7  1k
 * 40 uV at 125 C, 0.2 C of reading; these agree within 0.1 uV.
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
 
+* Each state is swept from hot to cold. At 125 C dynamic gmin stepping
+* finds the operating point, while at -40 C it fails and true gmin stepping
+* takes twice the iterations of the whole sweep.
 .control
 set num_threads=1
 set wr_singlescale

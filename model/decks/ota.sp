@@ -61,8 +61,8 @@ CLON2 outn2 0     0.6p
 
 EFP1  fp1   vcmin outn1 outp1 0.5
 EFN1  fn1   vcmin outp1 outn1 0.5
-VTP1  fp1   dp1   pwl(0 0 2.1u 0 2.11u {vtest/2}  3.1u {vtest/2}  3.11u {-vtest/2})
-VTN1  dn1   fn1   pwl(0 0 2.1u 0 2.11u {vtest/2}  3.1u {vtest/2}  3.11u {-vtest/2})
+VTP1  fp1   dp1   pwl(0 0 1.1u 0 1.11u {vtest/2}  2.1u {vtest/2}  2.11u {-vtest/2})
+VTN1  dn1   fn1   pwl(0 0 1.1u 0 1.11u {vtest/2}  2.1u {vtest/2}  2.11u {-vtest/2})
 RIP1  dp1   inp1  10k
 RIN1  dn1   inn1  10k
 CIP1  inp1  0     20f
@@ -70,8 +70,8 @@ CIN1  inn1  0     20f
 
 EFP2  fp2   vcmin outn2 outp2 0.5
 EFN2  fn2   vcmin outp2 outn2 0.5
-VTP2  fp2   dp2   pwl(0 0 2.1u 0 2.11u {vtest/2}  3.1u {vtest/2}  3.11u {-vtest/2})
-VTN2  dn2   fn2   pwl(0 0 2.1u 0 2.11u {vtest/2}  3.1u {vtest/2}  3.11u {-vtest/2})
+VTP2  fp2   dp2   pwl(0 0 1.1u 0 1.11u {vtest/2}  2.1u {vtest/2}  2.11u {-vtest/2})
+VTN2  dn2   fn2   pwl(0 0 1.1u 0 1.11u {vtest/2}  2.1u {vtest/2}  2.11u {-vtest/2})
 RIP2  dp2   inp2  10k
 RIN2  dn2   inn2  10k
 CIP2  inp2  0     20f
@@ -88,10 +88,11 @@ CIN2  inn2  0     20f
 .control
 set num_threads=1
 save v(inp1) v(inn1) v(outp1) v(outn1) v(inp2) v(inn2) v(outp2) v(outn2)
-tran 1n 4u 0 @TMAX@
+tran 1n 3u 0 @TMAX@
 
-* End of ph2 in clocks 2, 3 and 4: balanced, -vtest and +vtest. The
+* End of ph2 in clocks 1, 2 and 3: balanced, -vtest and +vtest. The
 * modulator keeps the summing-node charge there, after the CMFB refresh.
+* The loops settle within the first clock (design notes 1.55).
 foreach ota 1 2
   let vid = v(inp$ota) - v(inn$ota)
   let vod = v(outp$ota) - v(outn$ota)
@@ -101,12 +102,12 @@ foreach ota 1 2
   let vodp = 10
   let vidn = 10
   let vodn = 10
-  meas tran vid0 avg vid from=1.9u to=1.995u
-  meas tran vod0 avg vod from=1.9u to=1.995u
-  meas tran vidp avg vid from=2.9u to=2.995u
-  meas tran vodp avg vod from=2.9u to=2.995u
-  meas tran vidn avg vid from=3.9u to=3.995u
-  meas tran vodn avg vod from=3.9u to=3.995u
+  meas tran vid0 avg vid from=0.9u to=0.995u
+  meas tran vod0 avg vod from=0.9u to=0.995u
+  meas tran vidp avg vid from=1.9u to=1.995u
+  meas tran vodp avg vod from=1.9u to=1.995u
+  meas tran vidn avg vid from=2.9u to=2.995u
+  meas tran vodn avg vod from=2.9u to=2.995u
   if vid0 > 1 or vod0 > 1 or vidp > 1 or vodp > 1 or vidn > 1 or vodn > 1
     echo "ota$ota: a window average was not measured"
     quit 1
