@@ -380,7 +380,7 @@ and ``abstol=1e-10``                20 192      2 662     994
 and ``vntol=1e-5``                  19 317      2 648     933
 and ``xtrtol=14``                   15 746      1 817     671
 and ``chgtol=1e-13``                11 097      1 352     268
-and ``chgtol=1e-13``, ``xtrtol=14`` 9 482       1 163     177
+and ``chgtol=1e-13`` ``xtrtol=14``  9 482       1 163     177
 and ``chgtol=1e-12``                6 659       963       17
 ==================================  ==========  ========  ========
 
@@ -412,6 +412,41 @@ fast     125    78 / 78               78.4347 / 78.4345     78.4308 / 78.4305
 =======  =====  ====================  ====================  ======================
 
 In the KLU run at tt and 25 C the factorisation and solve took 13% of the analysis time, against 22% in the sparse run of the first batch, so KLU would save about a tenth of a run; 1.52's first batch saw a fifth. The bench was put on KLU with the HSPICE mode (d62d446), and in the CI run on a clean clone of that commit the run at fast and 25 C stopped 0.603 us into the supply ramp on `time reversal (6.03091e-07->6.030709883e-07) in Icarus Shim VPI`: ngspice rejected a time step after d_cosim had already moved the controller on. The trial run at that point had printed the same error, which the trial script, unlike the bench's runner, did not look for. The circuit bench is back on the sparse solver with the HSPICE mode, whose nine runs in the CI run of 6d9f7ca have no move of bs in reset. The plan's 3 CPU minutes would need a third to a sixth of today's device loads (a run took 9 CPU minutes in the CI of ddf2357 and 20 here with six runs at once), and every setting tried here that cuts the loads by that much flips the latch.
+
+1.57 Circuit bench: KLU after the supply ramp, and trapezoidal integration
+--------------------------------------------------------------------------
+
+The d_cosim time reversal of 1.56 came 0.603 us into the supply ramp at fast, 1.98 V, where the ramp passes the bridge's upper threshold of 1.188 V. The clock then started at 0.5 us, so ph1 rode the ramp up through that threshold, as bs does from the latch's power-up state, and a time step rejected just after such a crossing took d_cosim back in time. The clock now starts at 1.5 us, after the ramp, and reset release and start stay where they were, so the conversion's clocks fall at the same instants. bs still crosses on the ramp. With KLU and the kit's HSPICE mode the nine runs held (efb275d), at 460 to 539 CPU seconds with nine circuit runs and six other jobs on 8 cores. The deck of d16237c took 590 s at tt and 25 C alone on the machine earlier the same day, and 555 s in a later batch. The figures:
+
+=======  =====  =====  =================  =================  ==========
+Corner   T, C   Count  Ideal, change      Corrected, change  Residue
+=======  =====  =====  =================  =================  ==========
+tt       -40    49     48.6718 -0.0001    48.6689 -0.0003    +0.0074
+tt       25     60     60.5914 -0.0002    60.5948 -0.0001    +0.0066
+tt       125    78     78.3483 +0.0000    78.3520 +0.0001    -0.0002
+slow     -40    49     48.6428 +0.0007    48.6405 -0.0003    +0.0078
+slow     25     60     60.5431 +0.0006    60.5447 +0.0012    +0.0043
+slow     125    78     78.2718 +0.0016    78.2724 +0.0016    -0.0024
+fast     -40    49     48.7066 +0.0001    48.7080 +0.0004    +0.0089
+fast     25     61     60.6481 -0.0001    60.6527 -0.0002    +0.0071
+fast     125    78     78.4346 -0.0001    78.4313 +0.0005    -0.0068
+=======  =====  =====  =================  =================  ==========
+
+Changes are against the CI run of ddf2357. A run folder whose name has capitals left the controller unloaded, because ngspice lowercases the file name of the d_cosim model, and the run went on for seven minutes before failing on its count. The runner now stops on that message.
+
+The comparator's latch nodes were then saved at tt and 25 C. In the deck of d16237c, 8 of the 166 evaluations ended with xp and xn within 0.11 mV of each other. One falls before reset is released and four in the warm-up, where the integrators are held and the comparator's inputs are balanced within 0.1 uV. One is the first clock of the conversion, where the second integrator is still at zero, and two come after the conversion. Both NAND inputs are then low and both latch outputs high, and when reset lifts both inputs together the latch settles by the solver's rounding. That is the move of bs in reset of 1.52 and 1.56. With chgtol 1e-13 on the Gear method, 40 evaluations ended undecided, two of them inside the conversion with 0.47 and 1.23 mV at the comparator's inputs, so the longer steps damp the comparator's regeneration away. Trapezoidal integration does not damp a growing mode, and was tried on the deck of efb275d at tt and 25 C:
+
+======================================  ======  ===================================================
+Change                                  CPU, s  Result
+======================================  ======  ===================================================
+none (d16237c, run in the same batch)   555     count 60, ideal 60.5916, corrected 60.5949
+trapezoidal, chgtol 1e-13               135     stopped, bs moved 36 times in reset
+trapezoidal                             203     count 61, ideal 60.6519, corrected 60.5882
+trapezoidal, xmu 0.45                   243     count 61, ideal 60.5935, corrected 60.6174
+trapezoidal, xmu 0.4                    224     count 61, ideal 60.5935, corrected 60.5858
+======================================  ======  ===================================================
+
+The figures of the last three were read from their waves with the latch check left out, and the corrected counts take the residue scale of the reference run. Plain trapezoidal integration rings on the switched nodes (bs alternated by 0.2 V from step to step after a decision), which moved the ideal count by 0.06, and its latch check stopped once where bs fell one 1.3 ns step before ph1c rose. With xmu at 0.4 or 0.45 the ringing is damped and the ideal count holds within 0.002, but the corrected count moves by up to 0.023 and d_cosim reported 7 and 11 time reversals of 9 to 45 ps at edges of ph1, which the runner refuses. None of these is kept. Trapezoidal integration cuts a run by more than half, so it is the lead for the plan's 3 CPU minutes once the bridge to the controller's clock survives rejected steps.
 
 2 Open points
 =============
