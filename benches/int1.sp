@@ -66,7 +66,7 @@ repeat 2
     option temp=125
     alter vsel dc=0
   end
-  tran 0.2n 3.1u 0 0.5n
+  tran 0.2n 3.1u 0 1n
 
   let tph2 = 1
   let tend = 1
