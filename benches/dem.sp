@@ -54,7 +54,7 @@ XB7   pt7   0 0 vdd vdd dem7 sky130_fd_sc_hd__buf_2
 
 * Gear integration, because trapezoidal rings on the branch current after
 * each DEM step and biases the charge integral.
-.option method=gear
+.option method=gear klu
 
 .control
 save i(vml) i(vmr)
