@@ -47,7 +47,7 @@ XMOD  vdd 0 vbe_l vbe_r iota1 iota2 int_rst ph1 ph1_b ph1c ph1s ph1s_b
 
 * 0.05% of a 0.2 V step is 100 uV. reltol=1e-4 moved both settling times by
 * at most 0.34 ns from reltol=1e-5 at every corner (5bd2495).
-.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
+.option klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 
 .control
 save v(vdd) v(clk) v(ph2) v(vbe_r) v(vbe_l) v(xmod.x1p) v(xmod.x1n) @m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
