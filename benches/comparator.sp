@@ -9,6 +9,7 @@
 .param vid     = 0
 .param vfirst  = 0
 .param vsecond = 0
+.param tedge   = 200n
 
 * bench drivers and comparator on separate supplies
 VSUP  vsup  0     {vdd}
@@ -20,7 +21,7 @@ RCMP  vcmp  vddc  10
 * Clock, 1 MHz through a kit buffer
 * ---------------------------------------------------------------------------
 
-VCK   ckin  0     pulse(0 {vdd} 200n 1n 1n 499n 1u)
+VCK   ckin  0     pulse(0 {vdd} {tedge} 1n 1n 499n 1u)
 XCK   ckin  0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 CWK   clk   0     10f
 
@@ -62,16 +63,20 @@ save v(clk) v(inp) v(inn) v(outp) v(outn) v(vddc) i(vcmp)
 * Offset, binary search on the input that flips the decision
 * ---------------------------------------------------------------------------
 
+* Each trial starts from its operating point in reset, with the inputs at
+* their DC levels, so the clock edge comes at 20 ns rather than 200 ns. The
+* decision is still read 90 ns after the edge, as slow needs over 25 ns.
+alterparam tedge = 20n
 set low = -0.04
 set high = 0.04
 repeat 16
   let middle = ($low + $high)/2
   alterparam vid = $&middle
   reset
-  tran 0.1n 300n
+  tran 0.1n 120n
   let vo = v(outp) - v(outn)
   let decision = 0
-  meas tran decision find vo at=290n
+  meas tran decision find vo at=110n
   if decision > 0.5
     set high = "$&middle"
   else
@@ -98,6 +103,7 @@ set offset = "$&offset"
 * ---------------------------------------------------------------------------
 
 alterparam vid = $offset
+alterparam tedge = 200n
 let delay_worst = 0
 let delay_best = 1
 let kick_worst = 0
