@@ -66,10 +66,12 @@ save v(clk) v(inp) v(inn) v(outp) v(outn) v(vddc) i(vcmp)
 * Each trial starts from its operating point in reset, with the inputs at
 * their DC levels, so the clock edge comes at 20 ns rather than 200 ns. The
 * decision is still read 90 ns after the edge, as slow needs over 25 ns.
+* Twelve halvings of the 80 mV bracket leave 20 uV, a five-hundredth of the
+* 10 mV limit.
 alterparam tedge = 20n
 set low = -0.04
 set high = 0.04
-repeat 16
+repeat 12
   let middle = ($low + $high)/2
   alterparam vid = $&middle
   reset
