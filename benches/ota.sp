@@ -75,7 +75,9 @@ CIN   inn   0     20f
 
 * A 0.15 V output step moves the inputs by 30 to 50 uV. Tighter tolerances
 * (reltol 1e-5 and 1e-6) gave the same figures within 0.01 dB and 0.1 uV.
-.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6
+* chgtol is raised from 1e-14 to 1e-13 C so that nodes holding only a few
+* fC no longer set the time step.
+.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-13
 
 .control
 save v(inp) v(inn) v(outp) v(outn)
