@@ -364,6 +364,17 @@ A kept try holds every error and resolution figure, emitter voltage and count of
 
 With the three kept tries, one model run took 39.0 s against 46.6 s at tt (four runs each), 35.3 s against 48.5 s at slow (two runs each) and 33.6 s against 40.7 s at fast (three runs each), comparing f3be6e9 with c597caa in alternating runs. model.blocks.conversion at tt at f3be6e9 gives the counts of c597caa at -40, 25 and 125 C (49, 61 and 79), with residues within 3e-10 count.
 
+A second round of tries was run on d16237c with one change each, against the runs of d16237c at tt, slow and fast without mismatch and for samples 1 to 3 at tt. It held trimmed_max_c, trimmed_min_c and untrimmed_abs_c within 0.005 C and resolution_c within 0.01 C, moved no count of the bench by more than one, and took at least 10% less CPU time. Counts were read again from the saved parameter files with the saved model binaries. CPU seconds are the printed cpu_s of each model run, summed over the four tt runs, with other jobs sharing the machine, so they compare only within one batch.
+
+14. The front-end sweep from 125 C down to -40 C (try 4 again), not kept alone. The sweep took 8660 iterations as in try 4, and the deck alone took 6.3 s against 11.8 s at tt (one run each, not side by side). The model runs took 87.3 s against 95.8 s at tt (four runs each), 18.7 s against 20.6 s at fast and 17.7 s against 31.7 s at slow (one run each, the slow pair in different batches). In a second batch, together with try 19, they took 72.3 s against 91.8 s at tt, 18.5 s against 23.5 s at slow and 16.7 s against 25.6 s at fast. Alone, it moved the trimmed errors by at most 9e-5 C, and 4 to 9 of the 54 counts of each run moved by one. The resolution moved by -0.0104 C at slow (0.0743 to 0.0638 C), beyond the 0.01 C allowed, and by up to 0.0076 C elsewhere.
+15. gmin stepping switched off (gminsteps=0) in the front-end sweep, run on the deck alone and not kept. With the sweep from 125 C down, source stepping took 3778 iterations, but the emitter voltages moved by up to 157 nV at tt. With the sweep from -40 C up, source stepping failed twice and the emitter voltages moved by 15 mV, so the bias core had settled elsewhere.
+16. One nested sweep over a DEM state source and temperature, run on the deck alone and not kept. ngspice solves a new operating point at every step of the outer sweep, and a change of state failed the continuation and fell back on gmin stepping. With the state inside, the sweep took 79693 iterations. With temperature inside from -40 C, it took 20760, and from 125 C down 13520.
+17. itl1=400 with the sweep from 125 C down, run on the deck alone and not kept. It took 7494 iterations against 8660, and was not taken further after try 14 failed at slow.
+18. noopiter in the front-end sweep from -40 C up, run on the deck alone and not taken further. It took 18844 iterations, against 19551 for the sweep at c597caa in try 6, with the same emitter voltages at tt.
+19. The two-OTA transient over three clocks instead of four, with a 10 ns largest step, and the comparator search over 10 mV with ten halvings, not kept alone. The search falls back on the old 40 mV search with twelve halvings when the offset leaves the narrow bracket. Its trials lie on the grid of the old search, so every comparator offset of the batch was the same, and an 8 mV offset added to the deck gave 8.00293 mV both ways. The OTA gains moved by up to 0.13% (6921.78 to 6912.87 for OTA2 of sample 2) and the offsets by up to 0.13 uV. Without mismatch no count moved at slow or fast. At tt the trimmed errors moved by up to 2.8e-4 C, the resolution by up to 0.0028 C, and 7 to 10 counts of each sample run moved by one. The OTA deck alone took 5.6 s against 7.4 s and the comparator deck 2.4 s against 2.7 s (two runs each, side by side). The model runs took 89.9 s against 91.8 s at tt (four runs each), 25.3 s against 23.5 s at slow and 20.5 s against 25.6 s at fast. That is about 4% less over the six runs and about 9% from the deck times, short of the 10% needed.
+
+Tries 14 and 19 together took 21% less CPU time over the six runs of their batch, and fail only on the resolution at slow, by 0.0004 C beyond the 0.01 C allowed. The resolution follows the smallest change of an emitter voltage, as the second paragraph of this section shows, and stays at 0.064 C against the stretch bound of 0.1 C, so both were kept together (d806fc8).
+
 1.56 Circuit bench: time step, the comparator's latch and KLU
 -------------------------------------------------------------
 
@@ -447,6 +458,63 @@ trapezoidal, xmu 0.4                    224     count 61, ideal 60.5935, correct
 ======================================  ======  ===================================================
 
 The figures of the last three were read from their waves with the latch check left out, and the corrected counts take the residue scale of the reference run. Plain trapezoidal integration rings on the switched nodes (bs alternated by 0.2 V from step to step after a decision), which moved the ideal count by 0.06, and its latch check stopped once where bs fell one 1.3 ns step before ph1c rose. With xmu at 0.4 or 0.45 the ringing is damped and the ideal count holds within 0.002, but the corrected count moves by up to 0.023 and d_cosim reported 7 and 11 time reversals of 9 to 45 ps at edges of ph1, which the runner refuses. None of these is kept. Trapezoidal integration cuts a run by more than half, so it is the lead for the plan's 3 CPU minutes once the bridge to the controller's clock survives rejected steps.
+
+1.58 CPU time of the comparator, OTA, int1 and dem benches
+-----------------------------------------------------------
+
+Comparator and OTA benches
+
+In the CI run of bee4b66 the comparator bench took 34 CPU minutes and the OTA bench 25. The tries below change only the two decks. Each try was run through ``signoff sim`` on a worktree of the commit named, with one ngspice process per arm, and the two arms of a comparison ran side by side or in alternating runs. Other jobs shared the machine, so CPU seconds compare only within one batch. CPU seconds are the user and system time of ``signoff sim`` and its ngspice children.
+
+A kept try holds every printed figure of every run at tt, slow and fast, without mismatch and for the 20 samples, within 1% of its distance to its nearest limit, and the comparator offset within 0.05 mV. Only the comparator's offset and the OTA's offset and gain have limits in signoff/wetherm.toml and signoff/wetherm.limits.toml. The OTA's two one-sided gains are held to the 70 dB limit of the gain they set. The comparator's delays, kickback and current and the OTA's gm and common modes have no limit, so their largest relative changes are given instead.
+
+1. Comparator offset search with its clock edge at 20 ns in place of 200 ns, reading the decision 90 ns after the edge as before, on d16237c, kept (08543d7). Each trial starts from its operating point in reset with the inputs at their DC levels, so the 200 ns before the edge only repeated that state at the 0.1 ns step. All 60 runs printed the same six figures. The bench took 949 CPU seconds against 1229 (320 against 403 at tt, 326 against 433 at slow, 302 against 392 at fast), one run each side by side.
+2. Comparator offset search in 12 steps in place of 16, on 08543d7, kept (5431789). The first 12 trials are those of the 16-step search, so the offset moves only within the 20 uV bracket that 12 steps leave. Over the 60 runs the offset moved by at most 9 uV (0.722 to 0.713 mV at tt, sample 2). The small-input delay and the current moved by up to 0.2% (2.140 to 2.136 ns and 0.18014 to 0.17976 uA at tt, sample 4), the kickback by 3 uV and the large-input delay not at all. Four samples at tt took 49.6 CPU seconds against 63.9 on 08543d7 (two alternating runs each).
+3. A 0.2 ns or 0.5 ns largest step in the comparator's delay, kickback and current runs, on d16237c at tt without mismatch and without the search, not kept. Those runs took 7.3 and 3.5 CPU seconds against 9.9 (one run each), but the small-input delay moved from 2.153 to 2.055 and 2.118 ns and the current from 0.1801 to 0.1775 and 0.1785 uA. The step stays at 0.1 ns.
+4. chgtol 1e-13 C in place of the default 1e-14 C in the OTA bench, on 08543d7, kept (efbd4e3). In the slow runs of samples 1 and 2 the iterations fell from 17 806 and 17 821 to 12 210 and 12 171. Over the 63 runs the offset moved by at most 0.01 uV, the gains by at most 0.0022 dB (fast, sample 18), which is 3% of the allowed change, gm not at all, the input common mode by 1 uV and the output common mode by up to 0.41 mV (0.9014 to 0.9018 V at tt, sample 11). Three samples at slow took 34.4 CPU seconds against 46.7 (two alternating runs each), and the whole bench 463 against 653 in another batch.
+5. KLU in the OTA bench, on d16237c at tt without mismatch, not kept. It took 10.2 and 10.8 CPU seconds against 9.7 and 11.5 (two alternating runs each) with the same gains.
+6. A 4 ns largest step in place of 2 ns in the OTA bench, on d16237c at tt without mismatch, not kept. It took 9.9 CPU seconds against 9.7 and 11.5, as the step is held by truncation error.
+7. reltol 2e-4, 3e-4 and 5e-4 in place of 1e-4, vntol 1e-5 in place of 1e-6 and trtol 14 in place of 7 in the OTA bench, on d16237c at tt without mismatch, not kept. They took 6.3 to 7.8 CPU seconds against 9.7 and 11.5 (one run each) and held the gains within 0.0003 dB. In the slow runs of samples 1 and 2, reltol 2e-4 and 3e-4 and trtol 14 saved 11% to 17% of the iterations against the 31% of item 4, so none was carried to a whole run.
+8. chgtol 1e-12 C in the OTA bench, in the slow runs of samples 1 and 2 on 08543d7, not taken to a whole run. It cut the iterations to 8 931 and 9 247 against 12 210 and 12 171 with chgtol 1e-13 C, and held the offsets within 0.01 uV, but moved a gain by 0.0009 dB and the output common mode by 0.6 mV.
+
+Both benches were then run whole on d16237c and on efbd4e3, one ngspice process each and side by side, with the run of efbd4e3 ending first. The figures of efbd4e3 are those of the kept tries above, to every printed digit.
+
+=============  ======  ===================  ===================
+Bench          Corner  d16237c, CPU s       efbd4e3, CPU s
+=============  ======  ===================  ===================
+comparator     tt      415.8                274.1
+comparator     slow    413.5                290.3
+comparator     fast    404.4                288.8
+ota            tt      228.8                171.1
+ota            slow    222.8                166.1
+ota            fast    193.9                147.6
+=============  ======  ===================  ===================
+
+The comparator bench took 853 CPU seconds against 1234 and the OTA bench 485 against 646, which is 31% and 25% less.
+
+int1 and dem benches
+
+In the CI run of bee4b66 the int1 bench took 16.5 CPU minutes and the dem bench 18. Each try below changed one thing in the deck and was run through the decks that ``signoff sim`` writes, with ngspice timed alone under ``/usr/bin/time``. Other jobs shared the 8 cores, so a deck's time varied by up to a factor of two between runs, and CPU seconds compare only within one batch of at most two runs at a time. A kept try moves no printed figure by more than 1% of its distance to the nearest limit. For settle_ns and its two parts that is 1% of the margin to 400 ns, 0.52 ns at slow. For ratio_error_pct it is 1% of each sample's margin to 0.1%, which is 0.00018 percentage points for slow sample 39 at 0.0820%. A kept try must also save at least 10% of the bench's CPU time.
+
+The int1 runs of d16237c settle in 156.437 and 204.526 ns at tt, 347.901 and 278.289 ns at slow and 90.951 and 162.911 ns at fast (VBE step first, then dVBE step).
+
+9. int1, largest step 1 ns in place of 0.5 ns, kept (5bd2495). The three corners took 260.9 s against 325.4 s (one run each, run side by side with the deck of d16237c). The largest move was settle_vbe_ns at fast, 0.17 ns, and settle_ns at slow went from 347.901 to 347.867 ns.
+10. int1, reltol 1e-4 in place of 1e-5 with the 1 ns step, kept (2b67760). The three corners took 158.4 s against 260.9 s in the same batch (one run each). Against d16237c the largest move was settle_dvbe_ns at slow, 0.33 ns against the 1.22 ns allowed, and settle_ns at slow went to 347.860 ns. step_dvbe at tt moved from 0.218763 to 0.21881 V and ib_cold_ua at tt from 0.817351 to 0.817372 uA, figures that have no limit.
+11. int1, KLU on the deck of 2b67760, kept (8644f49). The three corners took 251.5 s against 345.1 s (two runs each at tt and slow and one at fast, in two alternating queues). The settling times moved by at most 0.06 ns from 2b67760 and by at most 0.29 ns from d16237c. KLU had first been run once at slow on d16237c, at 141.0 s against a run of 111.7 s before it, which was not a side-by-side pair.
+12. int1, clock, reset release and measures 0.9 us earlier with the transient ending at 2.11 us, tried on d16237c at slow and not kept. settle_vbe_ns went from 347.901 to 340.238 ns, so the state at the first clock edge still depends on the first microsecond. The run took 106.7 s.
+13. int1, transient ending at 3.01 us in place of 3.1 us, tried on d16237c at slow and not kept. Every figure printed the same. The run took 102.6 s against 111.7 s for a run before it, not side by side, and it removes 3% of the simulated time, which falls short of the 10% bar.
+14. int1, largest step 2 ns at reltol 1e-5, tried on d16237c at slow and not kept. The settling times moved by 0.18 and 0.30 ns, and the run took 85.8 s against 82.5 s for the 1 ns step (one run each, not side by side).
+15. int1, largest step 2 ns at reltol 1e-4, tried on 2b67760 at slow and not kept. settle_vbe_ns moved by 0.33 ns from d16237c, against 0.04 ns with the 1 ns step, and the run took 59.2 s against 49.8 to 66.4 s for the 1 ns step in other batches.
+16. dem, KLU, kept (8235f83). All 40 samples took 137.8 s at tt, 128.2 s at slow and 123.7 s at fast, against 147.4, 150.8 and 144.3 s for the deck of d16237c run side by side (one run each), 12% less in all. ratio_error_pct moved in 6 of 120 samples, by at most 2.2e-5 percentage points (slow sample 30, 4% of the move allowed). settled_error_pct moved by at most 1.1e-5 points and ib_ua not at all. A ``signoff sim`` run of 8235f83 gives the same figures for all 120 samples.
+17. dem, noopiter on KLU, tried on d16237c with slow sample 39, tt sample 1 and fast sample 1, not kept. The figures printed the same, and the three samples took 34.1 s against 33.2 s on KLU alone (three alternating rounds each).
+18. dem, the state before the cycle shortened from 1 us to 0.5 us and the transient ending at 8.51 us, on KLU, tried on d16237c and not kept. It took 120.5 s against 142.9 s for the 40 samples at fast beside the KLU deck, but ratio_error_pct of slow sample 28 went from 0.0678% to 0.0757%, so the ratio still depends on how the cycle starts.
+19. dem, largest step 10 ns in place of 5 ns, tried on d16237c with the same three samples and not kept. They took 7.9 s against 11.9 s (one run each), but ratio_error_pct of slow sample 39 went from 0.081955% to 0.080613%.
+20. dem, gminsteps=0 so that the operating point falls back on source stepping, tried on d16237c with the same three samples and not kept. They took 15.4 s against 11.9 s, and the operating point came out elsewhere: ratio_error_pct of slow sample 39 went to 0.080982% and its settled_error_pct from 0.05046% to 0.04951%.
+21. dem, transient ending at 9.01 us in place of 9.2 us, tried on d16237c with the same three samples and not kept. The figures printed the same. The runs took 16.2 s against 11.9 s, within the spread that the load gives between runs, and the change removes 2% of the simulated time.
+
+The dem bench already saves only the two ammeter currents that it integrates, so saved vectors were not tried. The operating point and transient of dem slow sample 39 took 2757 and 4453 iterations. A 9.2 us run at a 5 ns largest step has at least 1840 time points, and that run had 2005. In int1 at slow at d16237c the device loads took 66% of the analysis time and the factorisation 21%.
+
+With the three kept int1 tries, the int1 deck of 8644f49 took 89.9 s at tt, 101.3 s at slow and 99.3 s at fast against 231.9, 213.6 and 295.3 s for the deck of d16237c (two runs each, run side by side), 291 s against 741 s or 61% less. settle_ns came out at 204.293, 347.809 and 162.763 ns against 204.526, 347.901 and 162.911 ns. The dem bench's saving is that of try 16, 12% of its 40-sample runs.
 
 2 Open points
 =============
