@@ -455,9 +455,11 @@ trapezoidal, chgtol 1e-13               135     stopped, bs moved 36 times in re
 trapezoidal                             203     count 61, ideal 60.6519, corrected 60.5882
 trapezoidal, xmu 0.45                   243     count 61, ideal 60.5935, corrected 60.6174
 trapezoidal, xmu 0.4                    224     count 61, ideal 60.5935, corrected 60.5858
+trapezoidal, xmu 0.45, delay 2 ns       212     count 61, ideal 60.5940, corrected 60.6178
+trapezoidal, xmu 0.45, delay 0.3 ns     205     stopped on 16 d_cosim time reversals
 ======================================  ======  ===================================================
 
-The figures of the last three were read from their waves with the latch check left out, and the corrected counts take the residue scale of the reference run. Plain trapezoidal integration rings on the switched nodes (bs alternated by 0.2 V from step to step after a decision), which moved the ideal count by 0.06, and its latch check stopped once where bs fell one 1.3 ns step before ph1c rose. With xmu at 0.4 or 0.45 the ringing is damped and the ideal count holds within 0.002, but the corrected count moves by up to 0.023 and d_cosim reported 7 and 11 time reversals of 9 to 45 ps at edges of ph1, which the runner refuses. None of these is kept. Trapezoidal integration cuts a run by more than half, so it is the lead for the plan's 3 CPU minutes once the bridge to the controller's clock survives rejected steps.
+The figures of the plain trapezoidal run and of xmu 0.45 and 0.4 without a delay were read from their waves with the latch check left out, and the corrected counts take the residue scale of the reference run. Plain trapezoidal integration rings on the switched nodes (bs alternated by 0.2 V from step to step after a decision), which moved the ideal count by 0.06, and its latch check stopped once where bs fell one 1.3 ns step before ph1c rose. With xmu at 0.4 or 0.45 the ringing is damped and the ideal count holds within 0.002, but the corrected count moves by up to 0.023 and d_cosim reported 7 and 11 time reversals of 9 to 45 ps at edges of ph1, which the runner refuses. The last two rows are on xmu 0.45 with the d_cosim model's output delay changed from its default of 1 ns, which moves every controller output by the same amount. Where an accepted step ends more than that delay after a controller output, d_cosim cuts the step back to the output, and a rejection of the shortened step gives the reversal. With 2 ns no reversal came and the run passed its latch check, but the corrected count moved by 0.023 as with xmu 0.45 alone, the residue difference was 0.0295 against the row's 0.025, and one evaluation of the conversion (at 61 us) ended undecided. None of these is kept. Trapezoidal integration cuts a run by more than half, so it is the lead for the plan's 3 CPU minutes once the corrected count holds with it.
 
 1.58 CPU time of the comparator, OTA, int1 and dem benches
 -----------------------------------------------------------

@@ -154,15 +154,15 @@ A second machine of the same kind ran the CI job on a clean clone of commit 2917
    * - G1
      - With every core busy, two circuit runs took more than their 20-minute time-out, so the sign-off failed on a machine twice as slow
      - high
-     - Every command bench's time-out at least three times its longest run in a CI run with all cores busy, the circuit bench's at 90 minutes against a longest run of 28.6 minutes; the solver and time-step tries of design notes 1.52 and 1.56 brought no change that held at all nine points, and the circuit bench now stops where the solver flips the comparator's latch, and the model bench's block runs take about a fifth less CPU (design notes 1.55)
-     - doc/bench_durations.rst from the CI run on a clean clone of 6d9f7ca, with each command bench's time-out beside its longest run and the CPU minutes of the whole job against 150
+     - Every command bench's time-out at least three times its longest run in a CI run with all cores busy, the circuit bench's at 90 minutes against a longest run of 28.6 minutes in the CI run of 6d9f7ca. The circuit bench runs on KLU with the clock started after the supply ramp and stops where the comparator's latch moves in reset (design notes 1.56, 1.57), and the model, comparator, OTA, int1 and dem benches take less CPU (1.55, 1.58)
+     - doc/bench_durations.rst from the CI run on a clean clone of 1a5f62f: 129.3 CPU minutes against 150, each circuit run 7.7 minutes at most against its 90-minute time-out
    * - G2
      - `make conversion` stopped at once on a fresh clone, because the front end's layout had not been built
      - high
      - `make conversion` and `make test` build the layout, the controller and the packages that they need (design notes 1.53)
-     - `make conversion` as the first command in a fresh clone of commit 6d9f7ca with an empty HOME, which printed 21.75 C from the count of 60 in steps of 5.53 C and 25.04 C from the residue-corrected count of 60.5949
+     - `make conversion` as the first command in a fresh clone of commit 69c49ff with an empty HOME, which printed 21.75 C from the count of 60 in steps of 5.53 C and 25.04 C from the residue-corrected count of 60.5948
    * - G4
      - The main job printed 21.75 C for a conversion at 25 C, a 128-clock count in steps of about 5.5 C, without saying so
      - medium
      - The main job prints the plain count's temperature with the size of one count, and the residue-corrected reading beside it (design notes 1.54)
-     - tests/test_conversion.py; `make conversion` in a fresh clone of commit 6d9f7ca, which printed 21.75 C from the count of 60 in steps of 5.53 C and 25.04 C from the residue-corrected count of 60.5949
+     - tests/test_conversion.py; `make conversion` in a fresh clone of commit 69c49ff, which printed 21.75 C from the count of 60 in steps of 5.53 C and 25.04 C from the residue-corrected count of 60.5948

@@ -23,7 +23,7 @@ and Python turns a count or a bitstream into μ and temperature through a polyno
 
 ## 2 Results
 
-The figures below come from `.ci/run` on a clean clone of commit 6d9f7ca on 2026-12-23, with an empty HOME. That run ended in SIGNOFF OPEN, with OTA1's offset, a project row that three recorded attempts show out of reach (doc/records), as its only open item, and took 53 minutes of wall time and 374 CPU minutes on 8 cores, sharing the machine with a fresh-clone `make conversion` for its first 26 minutes. The machine was much slower than in earlier runs: each circuit run took 24 to 29 minutes where the CI run of ddf2357 saw 8 to 10, and the job's CPU time is more than twice the plan's 150 minutes. The CI run on a clean clone of bee4b66 on the same day, with an empty HOME, also ended in SIGNOFF OPEN with the same open item and the same nine circuit counts and ideal counts; it took 56 minutes of wall time and 416 CPU minutes, each circuit run 19 to 29 CPU minutes with the cores busy (doc/bench_durations.rst). The front end is simulated from its extracted layout (capacitance only) in every bench, the other blocks are schematics with estimated wire loads, and the accuracy rows come from the real-number model fed by block simulations at each corner and sample. The datasheet (doc/datasheet.rst) gives every row with its view.
+The figures below come from `.ci/run` on a clean clone of commit 1a5f62f on 2026-12-23, with an empty HOME. That run ended in SIGNOFF OPEN, with OTA1's offset, a project row that three recorded attempts show out of reach (doc/records), as its only open item. It took 19 minutes of wall time and 129.3 CPU minutes on 8 cores, within the plan's 150, and each circuit run took 6 to 8 CPU minutes (doc/bench_durations.rst). The CPU time depends on the machine: the CI run of bee4b66 on the same day, on a machine then about twice as slow, took 416 CPU minutes with the benches of that commit, so a machine of the kind half as fast would not meet the budget. The front end is simulated from its extracted layout (capacitance only) in every bench, the other blocks are schematics with estimated wire loads, and the accuracy rows come from the real-number model fed by block simulations at each corner and sample. The datasheet (doc/datasheet.rst) gives every row with its view.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -34,20 +34,20 @@ The figures below come from `.ci/run` on a clean clone of commit 6d9f7ca on 2026
 | function_typical | at most 2 counts | 0.59 counts | tt, 25 C |
 | function_corners | at most 2 counts | 0.59 counts | tt, 25 C, worst of nine |
 | agreement | at most 2 counts | 1 count | tt and slow, worst of nine |
-| supply_current | at most 100 uA | 77.9 uA | tt, 25 C |
+| supply_current | at most 100 uA | 77.8 uA | tt, 25 C |
 | error_trimmed_high | within ±2.5 C, mean ± 3 sigma | +1.39 C | fast, 30 seeds at each corner, model |
 | error_trimmed_low | within ±2.5 C, mean ± 3 sigma | -1.20 C | slow, 30 seeds at each corner, model |
 | error_untrimmed (stretch, printed) | none | 12.9 C | worst of 90 samples, model |
 | error_trimmed_high and _low, stretch | within ±1.0 C | +1.39 C, -1.20 C | missed (stretch rows gate nothing) |
-| resolution (stretch) | at most 0.1 C | 0.075 C | slow, model, noise estimated from .noise |
+| resolution (stretch) | at most 0.1 C | 0.065 C | slow, model, noise estimated from .noise |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | controller bench around the model in Icarus |
 | flow_violations | 0 | 0 | controller through the stock OpenROAD flow on sky130_fd_sc_hd |
 | flow slow setup and hold slack | at least 0 ns | 507.4 ns, 0.79 ns | 5% derate |
 | flow fast setup and hold slack | at least 0 ns | 509.0 ns, 0.22 ns | 5% derate |
-| comparator_offset (project row) | at most 10 mV | 1.74 mV | fast, worst of 20 seeds at each corner |
+| comparator_offset (project row) | at most 10 mV | 1.73 mV | fast, worst of 20 seeds at each corner |
 | ota_gain (project row) | at least 70 dB | 74.9 dB | slow |
 | ota1_offset (project row) | within ±1.5 mV, mean ± 3 sigma | -7.1 mV | slow, 20 seeds at each corner; out of reach after three recorded attempts |
-| residue_agreement (project row) | within ±0.025 count | +0.0086 count | fast, -40 C, worst of nine |
+| residue_agreement (project row) | within ±0.025 count | +0.0089 count | fast, -40 C, worst of nine |
 | fit_typical (project row) | at most 0.1 C | 0.002 C | tt, model without mismatch |
 
 The front end's own configuration, in the same run, ended in SIGNOFF PASS: DRC clean in Magic and KLayout, LVS matched, 3344 um2, 407 fF of extracted wiring capacitance, and a settled-current ratio within 0.031 % of 7 over 20 seeds at each corner.
@@ -56,9 +56,9 @@ The circuit bench gave the following counts in that run, with the model's count 
 
 | Corner | -40 C | 25 C | 125 C |
 |---|---|---|---|
-| tt, circuit / model (difference) | 49 / 49 (+0.0077) | 60 / 61 (+0.0067) | 78 / 79 (-0.0003) |
-| slow, circuit / model (difference) | 49 / 49 (+0.0081) | 60 / 61 (+0.0032) | 78 / 78 (-0.0040) |
-| fast, circuit / model (difference) | 49 / 49 (+0.0086) | 61 / 61 (+0.0073) | 78 / 78 (-0.0074) |
+| tt, circuit / model (difference) | 49 / 49 (+0.0074) | 60 / 61 (+0.0066) | 78 / 79 (-0.0002) |
+| slow, circuit / model (difference) | 49 / 49 (+0.0078) | 60 / 61 (+0.0043) | 78 / 78 (-0.0024) |
+| fast, circuit / model (difference) | 49 / 49 (+0.0089) | 61 / 61 (+0.0071) | 78 / 78 (-0.0068) |
 
 All four planted faults are caught in that run: the bias fault (tests/faults/bias_miller_open.patch) by bias_phase_margin, the alpha-bank fault (tests/faults/alpha_unit_swapped.patch) by fit_typical with 14.3 C, the controller fault (tests/faults/ctrl_pointer_after_one.patch) by logic_bench with 28103 failures, and the layout fault (tests/faults/frontend_cascode_gate.patch) by LVS in the front end's own configuration. The duration of every bench run is in doc/bench_durations.rst.
 
@@ -92,8 +92,8 @@ The following do not meet a target of the plan, and each stands in signoff/pendi
 - The bias op-amp's offset is worth about 0.4 C at 3 sigma after trim, against the error budget's 0.2 C, and its tail has no headroom left at ss, 1.62 V, 125 C.
 - Each OTA draws about 30 uA at tt and 25 C, against budgets of 20 and 10 uA, and every bias follows the PTAT I_B. The specification's limit at tt and 25 C is met.
 - At ff, 1.62 V and 125 C the OTA's gain averaged over a swing of ±0.4 V is 69.6 dB.
-- The circuit bench took 24 to 29 minutes of wall time and 22 to 26 CPU minutes a run in CI, with the other runs sharing the machine, against the plan's 3 CPU minutes. No solver or time-step setting tried held at all nine points (doc/design_notes.rst 1.52, 1.56): each one that cuts the time points by a third or more flipped the comparator's latch, and KLU stopped d_cosim on a time reversal in CI. Its time-out is 90 minutes, three times the longest run of the CI run of 6d9f7ca.
-- At fast and -40 C the controller's count has twice differed from the decisions on bs, once in the CI run of a22aa20 and once on the KLU solver, where the solver flipped the comparator's NAND latch within one time step. The circuit bench now stops wherever bs moves while the comparator is in reset.
+- The circuit bench took 6 to 8 CPU minutes a run in the CI run of 1a5f62f, against the plan's 3. It runs on KLU with the clock started after the supply ramp (doc/design_notes.rst 1.57). Every setting tried that cuts the time points by a third or more, on the Gear method, damped the comparator's regeneration and left decisions to the solver's rounding (1.56, 1.57). Trapezoidal integration took less than half the time, but it rang on the switched nodes or, damped, took d_cosim back in time at edges of ph1. Its time-out is 90 minutes.
+- The comparator's NAND latch is left with both outputs high wherever the comparator ends an evaluation undecided, which the simulation gives at exactly balanced inputs (in the warm-up and at the first clock of a conversion) and, on the Gear method, at long time steps. The latch then settles by the solver's rounding when reset lifts both inputs. The circuit bench stops wherever bs moves while the comparator is in reset, and no run of the CI run of 1a5f62f did so.
 - The loop and int1 benches start the OTA common-mode feedback from initial conditions, and the second integrator's summing node settles slowly after power-up.
 
 The stretch bound of ±1.0 C on the trimmed error is missed, from the mismatch of Q_L against Q_R, whose temperature exponent the kit ties to it (doc/design_notes.rst 1.47). The design notes (doc/design_notes.rst) give each design failure with its cause and fix.
@@ -104,14 +104,14 @@ On a fresh machine with the kit and tools installed, the main job, one 128-clock
 
     make conversion
 
-As the first command in a fresh clone it builds the layout and installs the Python packages that it needs. It ran for 26 minutes of wall time (23 CPU minutes, with the CI job sharing the machine) in a fresh clone of commit 6d9f7ca with an empty HOME, and printed the following. A 128-clock count moves in steps of about 5.5 C, so the plain count reads a few degrees off. The circuit bench also reads the first integrator's final residue, which the product cannot read, and the count plus that residue gives the reading that the charge balance sets.
+As the first command in a fresh clone it builds the layout and installs the Python packages that it needs. It ran for 6 minutes of wall time (6.1 CPU minutes, with two other circuit runs sharing the machine) in a fresh clone of commit 69c49ff with an empty HOME, and printed the following. A 128-clock count moves in steps of about 5.5 C, so the plain count reads a few degrees off. The circuit bench also reads the first integrator's final residue, which the product cannot read, and the count plus that residue gives the reading that the charge balance sets.
 
 ```
 count       = 60 of 128
 mu          = 0.468750
 temperature = 21.75 C from the count, in steps of 5.53 C a count
-residue     = +0.5949 count, the first integrator's final state
-corrected   = 60.5949 of 128, 25.04 C
+residue     = +0.5948 count, the first integrator's final state
+corrected   = 60.5948 of 128, 25.04 C
 model       = 61 of 128, corrected 60.5882
 expected    = 60.5882 of 128 at 25 C by the decoder's fit
 ```
