@@ -24,8 +24,8 @@ module wetherm_model_tb #(
     integer      finished = 0;
 
     wetherm_ctrl #(.LENGTH(LENGTH), .WARMUP(WARMUP)) controller (
-        .clk(clk), .rst_n(rst_n), .start(start), .bs(bs), .dem(dem),
-        .int_rst(int_rst), .count(count), .done(done), .busy(busy)
+        .clk(clk), .rst_n(rst_n), .start(start), .bs(bs), .swap_en(1'b0), .dem(dem),
+        .swap(), .int_rst(int_rst), .count(count), .count_swap(), .done(done), .busy(busy)
     );
 
     wetherm_model model (

@@ -1,6 +1,14 @@
 // ---------------------------------------------------------------------------
-// wetherm_ctrl.sv    conversion sequencer, DEM pointer and bit counter
+// wetherm_ctrl.sv    conversion sequencer, DEM pointer, PNP swap and bit
+//                    counter
 // ---------------------------------------------------------------------------
+// The DEM pointer advances after each clock whose decision was 0. With the
+// PNP swap on, the swap state follows 0, 1, 1, 0 over four DEM cycles and
+// the DEM lines are driven one-cold in swap state 1, so that source k feeds
+// Q_R and the other seven Q_L. Mode inputs are latched when a conversion
+// starts (CLEAR), where the pointer, the swap state and the DEM-cycle
+// counter also return to their first values, and the latched modes are
+// reported beside the count that they gave.
 
 `timescale 1ns / 1ps
 
@@ -12,9 +20,12 @@ module wetherm_ctrl #(
     input  logic        rst_n,
     input  logic        start,
     input  logic        bs,
-    output logic [7:0]  dem,
+    input  logic        swap_en,   // PNP swap mode, on in the product
+    output logic [7:0]  dem,       // one-hot, or one-cold in swap state 1
+    output logic        swap,      // swap state, to the modulator
     output logic        int_rst,
     output logic [12:0] count,
+    output logic        count_swap, // swap mode of the conversion in count
     output logic        done,
     output logic        busy
 );
@@ -29,6 +40,15 @@ module wetherm_ctrl #(
     logic [WARM_BITS-1:0]  warm_clocks;
     logic [12:0]           ones;
     logic                  request;
+    logic [7:0]            pointer;      // one-hot DEM state
+    logic [1:0]            dem_cycles;   // DEM cycles completed, modulo 4
+    logic                  swap_mode;    // swap_en latched at CLEAR
+
+    // Next pointer and swap state after a clock whose decision was 0. The
+    // swap state steps only where the pointer completes its eight steps.
+    wire [7:0] pointer_next = {pointer[6:0], pointer[7]};
+    wire [1:0] cycles_next  = pointer[7] ? dem_cycles + 2'd1 : dem_cycles;
+    wire       swap_next    = swap_mode && (cycles_next == 2'd1 || cycles_next == 2'd2);
 
     // Sequencer
     // bs is sampled on ph1, after the previous clock's ph2 has used it. The
@@ -41,9 +61,14 @@ module wetherm_ctrl #(
             clocks      <= '0;
             ones        <= '0;
             request     <= 1'b0;
+            pointer     <= 8'b0000_0001;
+            dem_cycles  <= '0;
+            swap_mode   <= 1'b0;
             dem         <= 8'b0000_0001;
+            swap        <= 1'b0;
             int_rst     <= 1'b1;
             count       <= '0;
+            count_swap  <= 1'b0;
             done        <= 1'b0;
             busy        <= 1'b0;
         end else begin
@@ -66,6 +91,12 @@ module wetherm_ctrl #(
                         busy    <= 1'b1;
                         ones    <= '0;
                         clocks  <= '0;
+                        // every conversion runs its sequences from their start
+                        swap_mode  <= swap_en;
+                        pointer    <= 8'b0000_0001;
+                        dem_cycles <= '0;
+                        dem        <= 8'b0000_0001;
+                        swap       <= 1'b0;
                     end
                 end
 
@@ -77,12 +108,17 @@ module wetherm_ctrl #(
                 RUN: begin
                     ones   <= ones + 13'(bs);
                     clocks <= clocks + 1'b1;
-                    if (!bs)
-                        dem <= {dem[6:0], dem[7]};
+                    if (!bs) begin
+                        pointer    <= pointer_next;
+                        dem_cycles <= cycles_next;
+                        swap       <= swap_next;
+                        dem        <= swap_next ? ~pointer_next : pointer_next;
+                    end
                     if (clocks == CLOCK_BITS'(LENGTH - 1)) begin
                         state   <= IDLE;
                         int_rst <= 1'b1;
                         count   <= ones + 13'(bs);
+                        count_swap <= swap_mode;
                         done    <= 1'b1;
                         busy    <= 1'b0;
                     end
