@@ -1,14 +1,6 @@
 // ---------------------------------------------------------------------------
-// wetherm_ctrl.sv    conversion sequencer, DEM pointer, PNP swap and bit
-//                    counter
+// wetherm_ctrl.sv    conversion sequencer, DEM pointer, swap and counter
 // ---------------------------------------------------------------------------
-// The DEM pointer advances after each clock whose decision was 0. With the
-// PNP swap on, the swap state follows 0, 1, 1, 0 over four DEM cycles and
-// the DEM lines are driven one-cold in swap state 1, so that source k feeds
-// Q_R and the other seven Q_L. Mode inputs are latched when a conversion
-// starts (CLEAR), where the pointer, the swap state and the DEM-cycle
-// counter also return to their first values, and the latched modes are
-// reported beside the count that they gave.
 
 `timescale 1ns / 1ps
 
@@ -44,8 +36,8 @@ module wetherm_ctrl #(
     logic [1:0]            dem_cycles;   // DEM cycles completed, modulo 4
     logic                  swap_mode;    // swap_en latched at CLEAR
 
-    // Next pointer and swap state after a clock whose decision was 0. The
-    // swap state steps only where the pointer completes its eight steps.
+    // The swap state steps only where the pointer completes its eight steps,
+    // 0, 1, 1, 0 over four DEM cycles, and drives the DEM lines one-cold.
     wire [7:0] pointer_next = {pointer[6:0], pointer[7]};
     wire [1:0] cycles_next  = pointer[7] ? dem_cycles + 2'd1 : dem_cycles;
     wire       swap_next    = swap_mode && (cycles_next == 2'd1 || cycles_next == 2'd2);
