@@ -6,7 +6,8 @@
 
 module wetherm_model (
     input  logic       clk,       // bench clock, 1 MHz
-    input  logic [7:0] dem,       // one-hot DEM state from the controller
+    input  logic [7:0] dem,       // DEM lines from the controller
+    input  logic       swap,      // PNP swap state from the controller
     input  logic       int_rst,   // shorts both integrators while high
     output logic       bs,        // comparator decision
     output real        x1,        // first integrator output, differential, V
@@ -15,14 +16,17 @@ module wetherm_model (
 
     localparam real DECIDE_NS    = 35.0;
     localparam real INTEGRATE_NS = 510.0;
-    localparam int  NAMES        = 27;
+    localparam int  PATTERNS     = 16;
+    localparam int  NAMES        = 2 * PATTERNS + 11;
 
     // -----------------------------------------------------------------------
     // Parameters, read from the file named by +model=FILE
     // -----------------------------------------------------------------------
 
-    real    vbe_l [0:7];      // Q_L emitter while source k feeds it, V
-    real    vbe_r [0:7];      // Q_R emitter in the same state, V
+    // Pattern k < 8: line k high, source k feeds Q_L. Pattern 8 + k: line k
+    // low, source k feeds Q_R and the other seven feed Q_L.
+    real    vbe_l [0:PATTERNS-1];   // Q_L emitter in each DEM pattern, V
+    real    vbe_r [0:PATTERNS-1];   // Q_R emitter in the same pattern, V
     real    alpha;            // alpha bank over VBE bank, with mismatch
     real    cu_ci1;           // Cu / C_i1
     real    b;                // C_s2 / C_i2
@@ -44,22 +48,22 @@ module wetherm_model (
     endfunction
 
     task automatic store(int index, real value);
-        if (index < 8)
+        if (index < PATTERNS)
             vbe_l[index] = value;
-        else if (index < 16)
-            vbe_r[index - 8] = value;
+        else if (index < 2 * PATTERNS)
+            vbe_r[index - PATTERNS] = value;
         else
-            case (index)
-                16: alpha    = value;
-                17: cu_ci1   = value;
-                18: b        = value;
-                19: k        = value;
-                20: gain1    = value;
-                21: gain2    = value;
-                22: vos1     = value;
-                23: vos2     = value;
-                24: vos_cmp  = value;
-                25: noise_in = value;
+            case (index - 2 * PATTERNS)
+                0: alpha    = value;
+                1: cu_ci1   = value;
+                2: b        = value;
+                3: k        = value;
+                4: gain1    = value;
+                5: gain2    = value;
+                6: vos1     = value;
+                7: vos2     = value;
+                8: vos_cmp  = value;
+                9: noise_in = value;
                 default: ;
             endcase
     endtask
@@ -69,20 +73,21 @@ module wetherm_model (
         integer file, fields, index, number;
         real    value;
 
-        for (int state = 0; state < 8; state++) begin
-            names[state]     = $sformatf("vbe_l_%0d", state);
-            names[state + 8] = $sformatf("vbe_r_%0d", state);
+        for (int pattern = 0; pattern < PATTERNS; pattern++) begin
+            names[pattern]            = $sformatf("vbe_l_%0d", pattern);
+            names[pattern + PATTERNS] = $sformatf("vbe_r_%0d", pattern);
         end
-        names[16] = "alpha";  names[17] = "cu_ci1"; names[18] = "b";
-        names[19] = "k";      names[20] = "gain1";  names[21] = "gain2";
-        names[22] = "vos1";   names[23] = "vos2";   names[24] = "vos_cmp";
-        names[25] = "noise_in";
-        names[26] = "(unused)";
+        names[NAMES-11] = "alpha";   names[NAMES-10] = "cu_ci1";
+        names[NAMES-9]  = "b";       names[NAMES-8]  = "k";
+        names[NAMES-7]  = "gain1";   names[NAMES-6]  = "gain2";
+        names[NAMES-5]  = "vos1";    names[NAMES-4]  = "vos2";
+        names[NAMES-3]  = "vos_cmp"; names[NAMES-2]  = "noise_in";
+        names[NAMES-1]  = "(unused)";
         foreach (found[index])
             found[index] = 1'b0;
         noise_in = 0.0;
-        found[25] = 1'b1;  // noise is optional
-        found[26] = 1'b1;
+        found[NAMES-2] = 1'b1;  // noise is optional
+        found[NAMES-1] = 1'b1;
 
         if (!$value$plusargs("model=%s", path))
             $fatal(1, "wetherm_model: no parameter file, give +model=FILE");
@@ -104,7 +109,7 @@ module wetherm_model (
             if (fields != 2)
                 $fatal(1, "wetherm_model: %s line %0d is not 'name value': %s", path, number, line);
             index = name_index(name);
-            if (index < 0 || index == 26)
+            if (index < 0 || index == NAMES - 1)
                 $fatal(1, "wetherm_model: %s line %0d names an unknown parameter '%s'", path, number, name);
             store(index, value);
             found[index] = 1'b1;
@@ -129,7 +134,7 @@ module wetherm_model (
     end
 
     // A case statement, because a loop over the lines took half of the
-    // model's run time in Icarus. A line at x or z reads as not one-hot.
+    // model's run time in Icarus. A line at x or z reads as no pattern.
     function automatic int state_of(logic [7:0] onehot);
         case (onehot)
             8'b0000_0001: return 0;
@@ -142,6 +147,17 @@ module wetherm_model (
             8'b1000_0000: return 7;
             default:      return -1;
         endcase
+    endfunction
+
+    // one-hot lines in swap state 0, one-cold in swap state 1
+    function automatic int pattern_of(logic [7:0] lines, logic swapped);
+        int state;
+        if (swapped === 1'b0)
+            return state_of(lines);
+        if (swapped !== 1'b1)
+            return -1;
+        state = state_of(~lines);
+        return state < 0 ? -1 : state + 8;
     endfunction
 
     function automatic real gaussian();
@@ -161,19 +177,22 @@ module wetherm_model (
 
     // ph2: both integrators take their charge
     always @(posedge clk) begin : integrate
-        real charge, x1_old, x2_old, c1;
+        real charge, x1_old, x2_old, c1, vbe_high, vbe_low;
         int  state;
 
         #(INTEGRATE_NS);
         if (int_rst === 1'b0) begin
-            state = state_of(dem);
+            state = pattern_of(dem, swap);
             if (state < 0)
-                $fatal(1, "wetherm_model: DEM state %b is not one-hot at %t", dem, $time);
+                $fatal(1, "wetherm_model: DEM lines %b do not fit swap state %b at %t", dem, swap, $time);
 
-            // Input charge in volts at the input plates: alpha dVBE or -VBE_R.
+            // Input charge in volts at the input plates: alpha dVBE or -VBE,
+            // both from the emitter at 7 I_B, which is Q_L in swap state 1.
             // Every right plate switches every clock, so OTA1's offset
             // moves (alpha + 1) Cu whatever bs is.
-            charge = bs ? -vbe_r[state] : alpha * (vbe_r[state] - vbe_l[state]);
+            vbe_high = swap ? vbe_l[state] : vbe_r[state];
+            vbe_low  = swap ? vbe_r[state] : vbe_l[state];
+            charge = bs ? -vbe_high : alpha * (vbe_high - vbe_low);
             if (noise_in > 0.0)
                 charge += noise_in * gaussian();
             c1 = (alpha + 1.0) * cu_ci1;

@@ -15,6 +15,7 @@ module wetherm_model_tb #(
     logic        start = 1'b0;
     logic        bs;
     logic [7:0]  dem;
+    logic        swap;
     logic        int_rst;
     logic [12:0] count;
     logic        done;
@@ -25,11 +26,11 @@ module wetherm_model_tb #(
 
     wetherm_ctrl #(.LENGTH(LENGTH), .WARMUP(WARMUP)) controller (
         .clk(clk), .rst_n(rst_n), .start(start), .bs(bs), .swap_en(1'b0), .dem(dem),
-        .swap(), .int_rst(int_rst), .count(count), .count_swap(), .done(done), .busy(busy)
+        .swap(swap), .int_rst(int_rst), .count(count), .count_swap(), .done(done), .busy(busy)
     );
 
     wetherm_model model (
-        .clk(clk), .dem(dem), .int_rst(int_rst), .bs(bs), .x1(x1), .x2(x2)
+        .clk(clk), .dem(dem), .swap(swap), .int_rst(int_rst), .bs(bs), .x1(x1), .x2(x2)
     );
 
     // clock, first rising edge at 500 ns as in the circuit bench
