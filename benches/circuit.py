@@ -25,6 +25,9 @@ def main():
     values, bits = figures(time, waves, vdd, alpha)
     if values["pointer_errors"]:
         raise CircuitError(f"the DEM pointer broke its rule on {values['pointer_errors']} clocks")
+    if values["swap_errors"] or not values["count_swap"]:
+        raise CircuitError(f"the swap state broke its sequence on {values['swap_errors']} clocks "
+                           f"(swap mode reported {values['count_swap']})")
     write_stream(folder / "bitstream.txt", bits)
 
     # model at the same corner and temperature, fed by this run's block runs

@@ -10,7 +10,7 @@ RSUP  vsup  vdd   10
 VBUF  vbuf  0     {vdd}
 
 * ---------------------------------------------------------------------------
-* Bias and front end, DEM held in state 0
+* Bias and front end, DEM held in state 0, swap state 0
 * ---------------------------------------------------------------------------
 
 XBIAS vdd 0 pbias pcas iota1 iota2 wetherm_bias
@@ -32,7 +32,7 @@ XSEL  selin 0 0 vbuf vbuf sel sky130_fd_sc_hd__buf_2
 XPH   vdd 0 clk ph1 ph1_b ph1c ph1s ph1s_b ph2 ph2_b ph2d ph2d_b wetherm_phases
 
 XMOD  vdd 0 vbe_l vbe_r iota1 iota2 int_rst ph1 ph1_b ph1c ph1s ph1s_b
-+     ph2 ph2_b ph2d ph2d_b sel bs wetherm_modulator
++     ph2 ph2_b ph2d ph2d_b sel 0 bs wetherm_modulator
 
 * ---------------------------------------------------------------------------
 * Operating point

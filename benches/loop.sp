@@ -38,7 +38,7 @@ XPH   vdd 0 clk ph1 ph1_b ph1c ph1s ph1s_b ph2 ph2_b ph2d ph2d_b wetherm_phases
 * ---------------------------------------------------------------------------
 
 XMOD  vdd 0 vbe_l vbe_r iota1 iota2 int_rst ph1 ph1_b ph1c ph1s ph1s_b
-+     ph2 ph2_b ph2d ph2d_b bs bs wetherm_modulator
++     ph2 ph2_b ph2d ph2d_b bs 0 bs wetherm_modulator
 
 * The CMFB gate nodes have no DC path; the switched capacitors set them.
 .ic v(xmod.xota1.cmfb)=0.6 v(xmod.xota2.cmfb)=0.6

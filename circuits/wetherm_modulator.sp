@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt wetherm_modulator VDD VSS vbe_l vbe_r iota1 iota2 int_rst ph1 ph1_b
-+ ph1c ph1s ph1s_b ph2 ph2_b ph2d ph2d_b sel bs
++ ph1c ph1s ph1s_b ph2 ph2_b ph2d ph2d_b sel swap bs
 
 * ---------------------------------------------------------------------------
 * Switch drivers
@@ -11,8 +11,9 @@
 * Input plates go to their ph1 levels on ph1s and to their ph2 levels on
 * ph2d when their bank is selected. A bank that is not selected is held at
 * one level in both phases, so its right plates still carry the same offset
-* charge every clock. The alpha bank is held at VBE_R rather than VBE_L,
-* because Q_L's emitter impedance in series with 650 fF slows OTA1.
+* charge every clock. The alpha bank is held at the emitter at 7 I_B
+* (VBE_R, or VBE_L in swap state 1), because the other emitter's impedance
+* in series with 650 fF slows OTA1.
 
 XGA1   ph1s_b sel   VSS VSS VDD VDD a1     sky130_fd_sc_hd__nor2_1
 XGA1B  a1           VSS VSS VDD VDD a1_b   sky130_fd_sc_hd__inv_1
@@ -26,6 +27,27 @@ XGB1B  ph2d   sel   ph1s VSS VSS VDD VDD b1_b sky130_fd_sc_hd__a21oi_1
 XGB1   b1_b         VSS VSS VDD VDD b1     sky130_fd_sc_hd__inv_1
 XGB2   ph2d_b sel   VSS VSS VDD VDD b2     sky130_fd_sc_hd__nor2_1
 XGB2B  b2           VSS VSS VDD VDD b2_b   sky130_fd_sc_hd__inv_1
+
+* PNP swap. In swap state 1 Q_L carries 7 I_B, so the alpha bank's ph1 and
+* ph2 levels exchange and the VBE bank takes VBE_L. swap moves only between
+* ph1 and ph1s, when every input-plate switch is open.
+XGSWB  swap         VSS VSS VDD VDD swap_b sky130_fd_sc_hd__inv_1
+XGPR   b1 b2  swap  VSS VSS VDD VDD pr     sky130_fd_sc_hd__mux2_1
+XGPRB  pr           VSS VSS VDD VDD pr_b   sky130_fd_sc_hd__inv_1
+XGPL   b2 b1  swap  VSS VSS VDD VDD pl     sky130_fd_sc_hd__mux2_1
+XGPLB  pl           VSS VSS VDD VDD pl_b   sky130_fd_sc_hd__inv_1
+XGNL   a1 a2  swap  VSS VSS VDD VDD nl     sky130_fd_sc_hd__mux2_1
+XGNLB  nl           VSS VSS VDD VDD nl_b   sky130_fd_sc_hd__inv_1
+XGNR   a2 a1  swap  VSS VSS VDD VDD nr     sky130_fd_sc_hd__mux2_1
+XGNRB  nr           VSS VSS VDD VDD nr_b   sky130_fd_sc_hd__inv_1
+XGRR1  r1_b swap    VSS VSS VDD VDD rr1    sky130_fd_sc_hd__nor2_1
+XGRR1B rr1          VSS VSS VDD VDD rr1_b  sky130_fd_sc_hd__inv_1
+XGRL1  r1_b swap_b  VSS VSS VDD VDD rl1    sky130_fd_sc_hd__nor2_1
+XGRL1B rl1          VSS VSS VDD VDD rl1_b  sky130_fd_sc_hd__inv_1
+XGRR2  r2_b swap    VSS VSS VDD VDD rr2    sky130_fd_sc_hd__nor2_1
+XGRR2B rr2          VSS VSS VDD VDD rr2_b  sky130_fd_sc_hd__inv_1
+XGRL2  r2_b swap_b  VSS VSS VDD VDD rl2    sky130_fd_sc_hd__nor2_1
+XGRL2B rl2          VSS VSS VDD VDD rl2_b  sky130_fd_sc_hd__inv_1
 
 * integrator reset
 XGRB   int_rst      VSS VSS VDD VDD rst_b  sky130_fd_sc_hd__inv_1
@@ -50,28 +72,35 @@ XCDI   vcm_in VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30                     $ 
 * ---------------------------------------------------------------------------
 * Input plates, alpha bank
 * ---------------------------------------------------------------------------
-* Positive half: VBE_R in ph1, VBE_L in ph2. Negative half the reverse.
-* Transmission gates of lvt devices pass 0.9 V at ss, 1.62 V, -40 C.
+* Positive half: VBE_R in ph1, VBE_L in ph2 (swap state 1: VBE_L in ph1,
+* VBE_R in ph2). Negative half the reverse. Transmission gates of lvt
+* devices pass 0.9 V at ss, 1.62 V, -40 C.
 
-XNAP1  lap    b1    vbe_r VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPAP1  lap    b1_b  vbe_r VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNAP2  lap    b2    vbe_l VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPAP2  lap    b2_b  vbe_l VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNAN1  lan    a1    vbe_l VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPAN1  lan    a1_b  vbe_l VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNAN2  lan    a2    vbe_r VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPAN2  lan    a2_b  vbe_r VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNAP1  lap    pr    vbe_r VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPAP1  lap    pr_b  vbe_r VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNAP2  lap    pl    vbe_l VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPAP2  lap    pl_b  vbe_l VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNAN1  lan    nl    vbe_l VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPAN1  lan    nl_b  vbe_l VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNAN2  lan    nr    vbe_r VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPAN2  lan    nr_b  vbe_r VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------------------
 * Input plates, VBE bank
 * ---------------------------------------------------------------------------
-* Positive half: VSS in ph1, VBE_R in ph2. Negative half the reverse.
+* Positive half: VSS in ph1, VBE_R in ph2 (VBE_L in swap state 1).
+* Negative half the reverse. The VBE_L gates match the VBE_R ones, so both
+* swap states see the same switch charge.
 
 XNRP1  lrp    r1    VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNRP2  lrp    r2    vbe_r VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPRP2  lrp    r2_b  vbe_r VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNRN1  lrn    r1    vbe_r VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPRN1  lrn    r1_b  vbe_r VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNRP2  lrp    rr2   vbe_r VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPRP2  lrp    rr2_b vbe_r VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNRP3  lrp    rl2   vbe_l VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPRP3  lrp    rl2_b vbe_l VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNRN1  lrn    rr1   vbe_r VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPRN1  lrn    rr1_b vbe_r VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNRN3  lrn    rl1   vbe_l VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPRN3  lrn    rl1_b vbe_l VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNRN2  lrn    r2    VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------------------
@@ -194,8 +223,8 @@ XCMP   VDD VSS ph1c x2p x2n bs bs_b wetherm_comparator
 
 CWLAP  lap    VSS   40f
 CWLAN  lan    VSS   40f
-CWLRP  lrp    VSS   5f
-CWLRN  lrn    VSS   5f
+CWLRP  lrp    VSS   8f
+CWLRN  lrn    VSS   8f
 CWTP   tp     VSS   20f
 CWTN   tn     VSS   20f
 CWS1P  s1p    VSS   5f
@@ -211,5 +240,6 @@ CWS2N  s2n    VSS   3f
 CWX2P  x2p    VSS   5f
 CWX2N  x2n    VSS   5f
 CWSEL  sel    VSS   5f
+CWSW   swap   VSS   5f
 
 .ends wetherm_modulator

@@ -7,7 +7,7 @@ import pytest
 
 from wetherm.measure import (MeasureError, average, charge, crossings, decisions, ideal_count,
                              phase_margin_deg, pointer_errors, ratio_error_pct, sample_at, settle_time,
-                             worst)
+                             swap_errors, worst)
 
 
 def test_crossings_find_each_edge_direction():
@@ -143,6 +143,30 @@ def test_pointer_must_be_one_hot():
     assert pointer_errors([1, 1, 1, 1], states) == 3
     with pytest.raises(MeasureError):
         pointer_errors([1, 1], states)
+
+
+def swap_sequence(bits):
+    position, pointers, swapped = 0, [], []
+    for bit in bits:
+        pointers.append(one_hot(position))
+        swapped.append((position // 8) % 4 in (1, 2))
+        position += 1 - bit
+    return pointers, swapped
+
+
+def test_swap_follows_the_dem_cycles():
+    bits = ([0, 1] * 40)[:72]
+    pointers, swapped = swap_sequence(bits)
+    assert any(swapped) and not all(swapped)
+    assert swap_errors(bits, pointers, swapped) == 0
+    assert swap_errors(bits, pointers, [False] * len(bits)) == sum(swapped)
+    assert swap_errors(bits, pointers, [False] * len(bits), enabled=False) == 0
+
+
+def test_swap_must_start_from_the_first_states():
+    bits = [0] * 40
+    pointers, swapped = swap_sequence(bits)
+    assert swap_errors(bits, pointers[8:] + pointers[:8], swapped[8:] + swapped[:8]) > 0
 
 
 def test_average_of_a_pulse_train():

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .decode import HEADER
-from .measure import average, crossings, decisions, ideal_count, pointer_errors, sample_at
+from .measure import average, crossings, decisions, ideal_count, pointer_errors, sample_at, swap_errors
 from .spice import kit_cells, subcircuits
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,7 +34,7 @@ EMITTER_LEAD_S = 5e-9
 COUNT_BITS = [f"count{index}" for index in range(13)]
 PROBES = ["bs", "ph1", "xana.ph1c", "xana.ph2", "xana.vbe_l", "xana.vbe_r",
           "xana.xmod.x1p", "xana.xmod.x1n", "xana.xmod.x2p", "xana.xmod.x2n",
-          "int_rst", "done", "isup"] + [f"dem{index}" for index in range(8)] + COUNT_BITS
+          "int_rst", "done", "swap", "count_swap", "isup"] + [f"dem{index}" for index in range(8)] + COUNT_BITS
 
 
 class CircuitError(RuntimeError):
@@ -67,8 +67,11 @@ def controller(folder, warmup):
 
 
 def deck(folder, vdd, warmup, ramp_us=1.0, clock_us=1.5, release_us=RESET_RELEASE_US,
-         stop_us=None, analysis=None, initial="", saves="", name="circuit"):
-    """The whole-circuit deck: supply ramp, clock start, reset release and analysis."""
+         stop_us=None, analysis=None, initial="", saves="", name="circuit", swap=True):
+    """The whole-circuit deck: supply ramp, clock start, reset release and analysis.
+
+    swap sets the controller's PNP swap mode, on in the product.
+    """
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     modulator = (ROOT / "circuits/wetherm_modulator.sp").read_text()
     analog = (ROOT / "circuits/wetherm_analog.sp").read_text()
@@ -104,17 +107,18 @@ RCK   ckin   ckr    1k
 XCKB  ckr    0 0 vdig vdig CLK sky130_fd_sc_hd__buf_2
 
 * sensor
-XANA  VDD 0 CLK dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 int_rst ph1 bs wetherm_analog
+XANA  VDD 0 CLK dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 int_rst swap ph1 bs wetherm_analog
 
 * controller through d_cosim, reset released after the supply ramp
 VRST  rst    0      pwl(0 0 {release_us}u 0 {release_us + 0.002}u {vdd})
 VSTA  start  0      pwl(0 0 {START_US}u 0 {START_US + 0.002}u {vdd})
+VSWE  swapen 0      {vdd if swap else 0}
 .model to_digital adc_bridge in_low={0.4 * vdd} in_high={0.6 * vdd} rise_delay=100p fall_delay=100p
 .model to_analog  dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 .model control    d_cosim simulation="ivlng" sim_args=["{binary}"]
-AIN   [ph1 rst start bs] [dclk drst dstart dbs] to_digital
-ACTL  [dclk drst dstart dbs] [{dem} dint ddone dbusy {count}] control
-AOUT  [d0 d1 d2 d3 d4 d5 d6 d7 dint ddone] [a0 a1 a2 a3 a4 a5 a6 a7 aint done] to_analog
+AIN   [ph1 rst start bs swapen] [dclk drst dstart dbs dswe] to_digital
+ACTL  [dclk drst dstart dbs dswe] [{dem} dswap dint ddone dbusy dcswap {count}] control
+AOUT  [d0 d1 d2 d3 d4 d5 d6 d7 dswap dint ddone dcswap] [a0 a1 a2 a3 a4 a5 a6 a7 aswap aint done count_swap] to_analog
 ACNT  [{count}] [{" ".join(reversed(COUNT_BITS))}] to_analog
 
 * controller drivers
@@ -127,6 +131,7 @@ XDB5  a5     0 0 vdig vdig dem5    sky130_fd_sc_hd__buf_2
 XDB6  a6     0 0 vdig vdig dem6    sky130_fd_sc_hd__buf_2
 XDB7  a7     0 0 vdig vdig dem7    sky130_fd_sc_hd__buf_2
 XDBR  aint   0 0 vdig vdig int_rst sky130_fd_sc_hd__buf_2
+XDBS  aswap  0 0 vdig vdig swap    sky130_fd_sc_hd__buf_2
 
 * wire loads of the controller outputs
 CW0   dem0    0 10f
@@ -138,6 +143,7 @@ CW5   dem5    0 10f
 CW6   dem6    0 10f
 CW7   dem7    0 10f
 CWR   int_rst 0 10f
+CWS   swap    0 10f
 CWB   bs      0 5f
 {initial}
 
@@ -226,8 +232,15 @@ def figures(time, waves, vdd, alpha, conversion=0):
     latch_held(time, waves, half)
 
     counted = controller_count(time, waves, vdd, done[conversion] + 0.3e-6)
+    mode = bool(sample_at(time, waves["count_swap"], np.array([done[conversion] + 0.3e-6]))[0] > half)
     if counted != int(bits.sum()):
         raise CircuitError(f"controller count {counted} differs from the {int(bits.sum())} ones read on bs")
+
+    # DEM lines and swap state of each clock; the 7 I_B emitter is Q_L in
+    # swap state 1, where the lines are one-cold
+    states = np.array([sample_at(time, waves[f"dem{index}"], clock_starts + 0.5e-6) for index in range(8)]).T > half
+    swapped = sample_at(time, waves["swap"], clock_starts + 0.5e-6) > half
+    pointers = states ^ swapped[:, None]
 
     # emitters just before the right plates open: end of ph1 and end of ph2
     ph1_ends = crossings(time, waves["ph1"], half, rising=False)
@@ -241,7 +254,9 @@ def figures(time, waves, vdd, alpha, conversion=0):
     before_first, before_second = first - EMITTER_LEAD_S, second - EMITTER_LEAD_S
     vbe_l = (sample_at(time, waves["xana.vbe_l"], before_first) + sample_at(time, waves["xana.vbe_l"], before_second)) / 2
     vbe_r = (sample_at(time, waves["xana.vbe_r"], before_first) + sample_at(time, waves["xana.vbe_r"], before_second)) / 2
-    ideal = ideal_count(bits, vbe_r - vbe_l, vbe_r, alpha)
+    vbe_high = np.where(swapped, vbe_l, vbe_r)
+    vbe_low = np.where(swapped, vbe_r, vbe_l)
+    ideal = ideal_count(bits, vbe_high - vbe_low, vbe_high, alpha)
 
     # integrator states
     x1 = waves["xana.xmod.x1p"] - waves["xana.xmod.x1n"]
@@ -254,9 +269,6 @@ def figures(time, waves, vdd, alpha, conversion=0):
     decide = np.array([decide[(decide > edge) & (decide < edge + 0.5e-6)][0] for edge in read_edges[:-1]])
     moved = sample_at(time, x2, decide - 1e-9) - sample_at(time, x2, second[:-1])
 
-    # DEM pointer against the decisions
-    states = np.array([sample_at(time, waves[f"dem{index}"], clock_starts + 0.5e-6) for index in range(8)]) > half
-
     return {
         "count": counted,
         "ideal_count": ideal,
@@ -268,9 +280,12 @@ def figures(time, waves, vdd, alpha, conversion=0):
         "x2_peak_v": float(np.abs(x2[inside]).max()),
         "x1_residue_v": float(sample_at(time, x1, second[-1])[0]),
         "v_move_mv": float(np.abs(moved).max()) * 1e3,
-        "vbe_r_mv": float(vbe_r.mean()) * 1e3,
-        "dvbe_mv": float((vbe_r - vbe_l).mean()) * 1e3,
-        "pointer_errors": pointer_errors(bits, states.T),
+        "vbe_mv": float(vbe_high.mean()) * 1e3,
+        "dvbe_mv": float((vbe_high - vbe_low).mean()) * 1e3,
+        "pointer_errors": pointer_errors(bits, pointers),
+        "swap_errors": swap_errors(bits, pointers, swapped, enabled=mode),
+        "swap_clocks": int(swapped.sum()),
+        "count_swap": int(mode),
     }, bits
 
 

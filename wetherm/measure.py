@@ -162,6 +162,30 @@ def pointer_errors(bits, states):
     return errors
 
 
+def swap_errors(bits, pointers, swapped, enabled=True):
+    """Clocks whose swap state breaks the 0, 1, 1, 0 sequence over DEM cycles.
+
+    pointers[i] holds the DEM pointer of clock i as one-hot lines (the DEM
+    lines with the swap state taken out), swapped[i] the swap state. A
+    conversion starts in state 0 of both, and the swap state of a clock
+    follows from the DEM cycles completed before it. With the swap mode off
+    the state stays 0.
+    """
+    bits = np.asarray(bits, dtype=int)
+    pointers = np.asarray(pointers, dtype=bool)
+    swapped = np.asarray(swapped, dtype=bool)
+    if pointers.shape != (len(bits), 8) or swapped.shape != bits.shape:
+        raise MeasureError("pointers and swap states must match the decisions")
+    states = np.argmax(pointers, axis=1)
+    errors = int(states[0] != 0 or swapped[0])
+    cycles = 0
+    for index in range(1, len(bits)):
+        if states[index - 1] == 7 and states[index] == 0:
+            cycles += 1
+        errors += int(swapped[index] != (enabled and cycles % 4 in (1, 2)))
+    return errors
+
+
 def average(time, value, start, stop):
     """Mean of a waveform between start and stop."""
     return charge(time, value, start, stop) / (stop - start)

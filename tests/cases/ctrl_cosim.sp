@@ -20,9 +20,9 @@ Cbs   bs 0 5f
 .model to_analog  dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 .model controller d_cosim simulation="ivlng" sim_args=["build/rtl/wetherm_ctrl_cosim.vvp"]
 
-aindig [clk rst_n rst_n bs] [dclk drst dstart dbs] to_digital
-actrl  [dclk drst dstart dbs] [d7 d6 d5 d4 d3 d2 d1 d0 dint ddone dbusy c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] controller
-aout   [d0 d1 dint ddone] [a0 a1 aint adone] to_analog
+aindig [clk rst_n rst_n bs VDD] [dclk drst dstart dbs dswe] to_digital
+actrl  [dclk drst dstart dbs dswe] [d7 d6 d5 d4 d3 d2 d1 d0 dswap dint ddone dbusy dcswap c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] controller
+aout   [d0 d1 dint ddone dswap] [a0 a1 aint adone aswap] to_analog
 
 * kit drivers
 xb0 a0   0 0 VDD VDD dem0    sky130_fd_sc_hd__buf_2
@@ -39,9 +39,11 @@ meas tran dem0_low  when v(dem0)=0.9 fall=1
 meas tran dem1_high when v(dem1)=0.9 rise=1
 meas tran release   when v(int_rst)=0.9 fall=1
 meas tran finish    when v(adone)=0.9 rise=1
+meas tran swapped   when v(aswap)=0.9 rise=1
 echo "dem0_low_us = $&dem0_low"
 echo "dem1_high_us = $&dem1_high"
 echo "release_us = $&release"
 echo "done_us = $&finish"
+echo "swap_high_us = $&swapped"
 .endc
 .end
