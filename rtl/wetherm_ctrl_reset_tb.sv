@@ -13,9 +13,12 @@ module wetherm_ctrl_reset_tb;
     logic        rst_n;
     logic        start = 1'bx;
     logic        bs    = 1'bx;
+    logic        swap_en = 1'bx;
     logic [7:0]  dem;
+    logic        swap;
     logic        int_rst;
     logic [12:0] count;
+    logic        count_swap;
     logic        done;
     logic        busy;
 
@@ -26,22 +29,30 @@ module wetherm_ctrl_reset_tb;
     // -----------------------------------------------------------------------
 
     // Each output counts once while reset is held and once after release,
-    // however often it is seen unknown.
+    // however often it is seen unknown. Every sample under reset is also
+    // held against the reset values.
 
-    bit [4:0] unknown_held;
-    bit [4:0] unknown_released;
+    bit [6:0] unknown_held;
+    bit [6:0] unknown_released;
     int       samples_held;
     int       samples_released;
+    int       wrong_held;
     int       failures;
 
-    function automatic bit [4:0] unknown_outputs();
-        return {$isunknown(dem), $isunknown(int_rst), $isunknown(count),
-                $isunknown(done), $isunknown(busy)};
+    function automatic bit [6:0] unknown_outputs();
+        return {$isunknown(dem), $isunknown(swap), $isunknown(int_rst), $isunknown(count),
+                $isunknown(count_swap), $isunknown(done), $isunknown(busy)};
+    endfunction
+
+    function automatic bit reset_values();
+        return dem === 8'b0000_0001 && swap === 1'b0 && int_rst === 1'b1 && count === 13'd0 &&
+               count_swap === 1'b0 && done === 1'b0 && busy === 1'b0;
     endfunction
 
     task automatic sample();
         if (rst_n === 1'b0) begin
             unknown_held |= unknown_outputs();
+            wrong_held += !reset_values();
             samples_held++;
         end else begin
             unknown_released |= unknown_outputs();
@@ -81,15 +92,18 @@ module wetherm_ctrl_reset_tb;
     initial begin
         #2700;
         repeat (12) begin
-            start = $urandom_range(0, 1);
-            bs    = $urandom_range(0, 1);
+            start   = $urandom_range(0, 1);
+            bs      = $urandom_range(0, 1);
+            swap_en = $urandom_range(0, 1);
             #370;
         end
-        start = 1'bx;
-        bs    = 1'bz;
+        start   = 1'bx;
+        bs      = 1'bz;
+        swap_en = 1'bx;
         #2000;
-        start = 1'b0;
-        bs    = 1'b0;
+        start   = 1'b0;
+        bs      = 1'b0;
+        swap_en = 1'b1;
         #1250;
         rst_n = 1'b1;
         for (int clock = 0; clock < WARMUP + LENGTH + 20; clock++) begin
@@ -98,13 +112,14 @@ module wetherm_ctrl_reset_tb;
             #1000;
         end
 
-        // the conversion after release must have ended
-        failures = (done === 1'b1 && busy === 1'b0) ? 0 : 1;
+        // the conversion after release must have ended with the swap on
+        failures = wrong_held + ((done === 1'b1 && busy === 1'b0 && count_swap === 1'b1) ? 0 : 1);
 
         $display("samples_held = %0d", samples_held);
         $display("samples_released = %0d", samples_released);
         $display("unknown_held = %0d", $countones(unknown_held));
         $display("unknown_released = %0d", $countones(unknown_released));
+        $display("wrong_held = %0d", wrong_held);
         $display("reset_unknowns = %0d", $countones(unknown_held) + $countones(unknown_released));
         $display("failures = %0d", failures);
         $finish;

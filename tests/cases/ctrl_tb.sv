@@ -6,16 +6,19 @@
 
 module ctrl_tb;
 
-    localparam int LENGTH = 16;
+    localparam int LENGTH = 48;
     localparam int WARMUP = 32;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        start = 1'b0;
     logic        bs = 1'b0;
+    logic        swap_en = 1'b1;
     logic [7:0]  dem;
+    logic        swap;
     logic        int_rst;
     logic [12:0] count;
+    logic        count_swap;
     logic        done;
     logic        busy;
 
@@ -23,7 +26,11 @@ module ctrl_tb;
     int expected_ones = 0;
     int counted = 0;
     int edges = 0;
-    logic [7:0] expected_dem = 8'b0000_0001;
+    int seed = 5;
+    int dem_cycles = 0;
+    int swapped = 0;
+    logic [7:0] pointer = 8'b0000_0001;
+    logic expected_swap = 1'b0;
 
     wetherm_ctrl #(.LENGTH(LENGTH), .WARMUP(WARMUP)) dut (.*);
 
@@ -51,24 +58,32 @@ module ctrl_tb;
         @(posedge clk); #1;
         start = 1'b0;
         check(busy && int_rst, "clear clock resets the integrators");
+        check(dem == 8'b0000_0001 && !swap, "pointer and swap state at their first values");
         @(posedge clk); #1;
         check(busy && !int_rst, "integrators released");
 
         // counted clocks
         while (counted < LENGTH) begin
-            bs = 1'($urandom_range(0, 1));
+            bs = 1'($random(seed));
             @(posedge clk);
             expected_ones += bs;
-            if (!bs)
-                expected_dem = {expected_dem[6:0], expected_dem[7]};
+            if (!bs) begin
+                if (pointer[7])
+                    dem_cycles = (dem_cycles + 1) % 4;
+                pointer = {pointer[6:0], pointer[7]};
+                expected_swap = dem_cycles == 1 || dem_cycles == 2;
+            end
             counted++;
             #1;
-            check(dem == expected_dem, "DEM pointer steps after each 0");
-            check($countones(dem) == 1, "DEM pointer one-hot");
+            swapped += swap;
+            check(swap == expected_swap, "swap state 0, 1, 1, 0 over the DEM cycles");
+            check(dem == (expected_swap ? ~pointer : pointer), "DEM pointer steps after each 0");
+            check($countones(dem) == (swap ? 7 : 1), "DEM lines one-hot, or one-cold in swap state 1");
             if (counted < LENGTH)
                 check(count == 13'd0 && !done, "count holds until the end");
         end
-        check(done && !busy && count == 13'(expected_ones), "count and done at the end");
+        check(done && !busy && count == 13'(expected_ones) && count_swap, "count and done at the end");
+        check(swapped > 0, "swap state 1 reached");
 
         // result holds while idle
         repeat (5) begin
