@@ -13,7 +13,7 @@ Two substrate PNPs (pnp_05v5_W3p40L3p40), Q_L and Q_R, are biased at I_B and 7·
 
    \mu = \frac{\alpha \, \Delta V_{BE}}{V_{BE} + \alpha \, \Delta V_{BE}}
 
-with α = 13 set by a ratio of cap_mim_m3_1 unit capacitors. A SystemVerilog controller sequences a conversion, steps the DEM pointer after every clock whose decision was 0, and counts the ones into a 13-bit code. The decoder (Python package ``wetherm``) turns a count or a bitstream into μ and temperature through a cubic fit, less the offset found at 25 C.
+with α = 13 set by a ratio of cap_mim_m3_1 unit capacitors, and VBE and ΔVBE taken from the emitter at 7·I_B. A SystemVerilog controller sequences a conversion, steps the DEM pointer after every clock whose decision was 0, exchanges the roles of Q_L and Q_R over the DEM cycles (the PNP swap), and counts the ones into a 13-bit code. The decoder (Python package ``wetherm``) turns a count or a bitstream into μ and temperature through a cubic fit, less the offset found at 25 C.
 
 The IP contains the following blocks.
 
@@ -43,7 +43,7 @@ The IP contains the following blocks.
      - Sampling banks, integrating and feed-forward capacitors, switches, common-mode references, two OTAs, comparator
    * - Controller
      - rtl/wetherm_ctrl.sv
-     - Warm-up, conversion sequence, DEM pointer, count
+     - Warm-up, conversion sequence, DEM pointer, PNP swap, count
    * - Model
      - model/wetherm_model.sv
      - Real-number model of the front end and modulator
@@ -70,10 +70,13 @@ The analog top (circuits/wetherm_analog.sp) has the following ports.
      - 1 MHz clock, 50% duty cycle
    * - dem0 to dem7
      - input
-     - One-hot DEM state; source k feeds Q_L while demk is high
+     - DEM lines; source k feeds Q_L while demk is high and Q_R while it is low
    * - int_rst
      - input
      - Shorts both integrating capacitors while high
+   * - swap
+     - input
+     - Swap state; while high, VBE and ΔVBE are taken from Q_L
    * - ph1
      - output
      - Start of the sampling phase; clocks the controller
@@ -106,10 +109,18 @@ The controller (rtl/wetherm_ctrl.sv) has the following ports. Its outputs drive 
      - input
      - 1
      - Comparator decision
+   * - swap_en
+     - input
+     - 1
+     - PNP swap mode, tied high in the product; latched when a conversion starts
    * - dem
      - output
      - 8
-     - One-hot DEM state
+     - DEM lines, one-hot in swap state 0 and one-cold in swap state 1
+   * - swap
+     - output
+     - 1
+     - Swap state
    * - int_rst
      - output
      - 1
@@ -118,6 +129,10 @@ The controller (rtl/wetherm_ctrl.sv) has the following ports. Its outputs drive 
      - output
      - 13
      - Ones counted in the last conversion, held until the next one ends
+   * - count_swap
+     - output
+     - 1
+     - Swap mode of the conversion that gave count
    * - done
      - output
      - 1
@@ -197,7 +212,23 @@ One clock lasts 1 µs, with the events below in order.
    * - 910 ns at most
      - the first integrator has settled to 0.05% of its step
 
-In each clock the comparator decides 13 ns after ph1 rises, and the decision selects the charge that the first integrator takes in ph2. With bs = 0 it takes +α·Cu·ΔVBE, with bs = 1 it takes -Cu·VBE_R. Every sampling capacitor's right plate switches every clock, so OTA1's offset and the switch charge are the same whatever bs is, and the trim removes them. The DEM pointer steps only after a clock whose decision was 0, so every eight ΔVBE samples use all eight states.
+In each clock the comparator decides 13 ns after ph1 rises, and the decision selects the charge that the first integrator takes in ph2. With bs = 0 it takes +α·Cu·ΔVBE, with bs = 1 it takes -Cu·VBE, both from the emitter at 7·I_B. Every sampling capacitor's right plate switches every clock, so OTA1's offset and the switch charge are the same whatever bs is, and the trim removes them. The DEM pointer steps only after a clock whose decision was 0, so every eight ΔVBE samples use all eight states.
+
+The sensor's modes are listed below. Each is a controller input that is latched when a conversion starts and reported beside the count, because a trim holds for one set of modes only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Input
+     - Product setting
+     - Effect
+   * - PNP swap
+     - swap_en
+     - on
+     - Q_L and Q_R exchange roles over the DEM cycles, so their mismatch cancels to first order
+
+With the swap on, the swap state follows 0, 1, 1, 0 over four DEM cycles and changes only where the pointer completes its eight steps. In swap state 1 the controller drives the DEM lines one-cold, so source k feeds Q_R and the other seven feed Q_L. The modulator then exchanges the α bank's ph1 and ph2 levels (VBE_L in ph1, VBE_R in ph2), takes VBE from VBE_L, and holds an unselected α bank at VBE_L. swap moves with dem after ph1 rises and before ph1s, when every input-plate switch is open, so no input plate moves while ph2 is high. Q_R, which falls from 7·I_B to I_B at a swap, settles to 25 µV within 175 ns at slow (dem bench, 40 samples), well inside ph1. When a conversion starts, the pointer, the swap state and the DEM-cycle counter return to their first values, so every conversion runs the same sequences.
 
 The temperature is read as
 
