@@ -523,7 +523,7 @@ With the three kept int1 tries, the int1 deck of 8644f49 took 89.9 s at tt, 101.
 
 The dem bench first ran its one-cold cycle over the eight states that follow the swap edge. At tt over 40 samples it read 0.064 to 0.114% against 0.002 to 0.022% for the one-hot cycle. Both emitters move by about VT·ln 7 on the swap edge, and the charge that lifts vbe_l and its 650 fF of sampling load passes through the left ammeter inside the window (35 fC of 56 pC, 0.06%). That charge belongs to no DEM state, and over the 0, 1, 1, 0 sequence the rising and falling swaps return it. The one-cold window now starts one state after the swap edge, and moving it one more state changed the nominal figure by less than 0.0001%.
 
-The bench first made the one-cold lines with kit xor2 cells ahead of the buffers. At slow the one-hot figure of the 40 samples then reached 0.0988% (sample 28) against the 0.082% of the same deck before, because the added devices took mismatch draws and moved every later draw of the front end. The exchange is now behavioural (B sources ahead of the same buffers), the one-hot figures repeat those of the earlier deck exactly (0.081955% worst, sample 39), and the one-cold cycle reads 0.066% at worst.
+The bench first made the one-cold lines with kit xor2 cells ahead of the buffers. At slow the one-hot figure of the 40 samples then reached 0.0988% (sample 28) against the 0.082% of the same deck before, because the added devices took mismatch draws and moved every later draw of the front end. The exchange is now behavioural (B sources ahead of the same buffers). The one-hot worst is then 0.081955% (sample 39), as the 0.082% of the CI run of 1a5f62f, and the one-cold cycle reads 0.066% at worst (run of 8b2c716 at slow, 40 samples).
 
 2 Open points
 =============
