@@ -1,6 +1,6 @@
 # wetherm
 
-wetherm is a BJT temperature sensor IP for SKY130 microcontrollers. It reads die temperature from -40 to 125 C after a one-point trim at 25 C. Two substrate PNPs (pnp_05v5) are biased at I_B and 7·I_B by eight equal PMOS cascode sources that rotate between the branches (dynamic element matching), and a fully differential second-order switched-capacitor modulator balances α·ΔVBE against VBE. The mean of its bitstream is
+wetherm is a BJT temperature sensor IP for SKY130 microcontrollers. It reads die temperature from -40 to 125 C after a one-point trim at 25 C. Two substrate PNPs (pnp_05v5) are biased at I_B and 7·I_B by eight equal PMOS cascode sources that rotate between the branches (dynamic element matching), and the two PNPs exchange roles over the DEM cycles (the PNP swap). A fully differential second-order switched-capacitor modulator balances α·ΔVBE against VBE, both taken from the emitter at 7·I_B. The mean of its bitstream is
 
     mu = alpha·dVBE / (VBE + alpha·dVBE)
 
@@ -14,12 +14,18 @@ and Python turns a count or a bitstream into μ and temperature through a polyno
  |  bias  |             |  front end  |               |  modulator            |
  |  core  | iota1,iota2 |  8 sources, |               |  sampling banks,      |
  |        | ------------+-  PNP pair  |  ------------>|  OTA1, OTA2, C_ff,    |--> bs
- +--------+             +-------------+    dem[7:0]   |  StrongARM comparator |
-                                 ^           ^        +-----------------------+
+ +--------+             +-------------+  dem[7:0]     |  StrongARM comparator |
+                                 ^         swap       +-----------------------+
                                  |           |              ^ ph1 ph1c ph1s ph2 ph2d
  CLK --> phases --> ph1 --> controller (rtl/wetherm_ctrl.sv) |
-                              int_rst, dem, count, done, busy
+               swap_en -->    int_rst, dem, swap, count, count_swap, done, busy
 ```
+
+The sensor's modes are controller inputs, latched when a conversion starts and reported beside the count, because a trim holds for one set of modes only. The table below lists them.
+
+| Mode | Input | Product setting | Effect |
+|---|---|---|---|
+| PNP swap | swap_en | on | Q_L and Q_R exchange roles over the DEM cycles in the sequence 0, 1, 1, 0, with the DEM lines one-cold in swap state 1, so the mismatch of Q_L against Q_R cancels to first order |
 
 ## 2 Results
 
