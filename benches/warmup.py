@@ -49,6 +49,18 @@ def last_voltages(path):
     return nodes
 
 
+def source_nets(text):
+    """Nets that a voltage source or a controller bridge sets in a deck."""
+    nets = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Vv":
+            nets.update(word.lower() for word in words[1:3])
+    for match in re.finditer(r"^A\w*\s+\[[^\]]*\]\s+\[([^\]]*)\]\s+to_analog\b", text, re.M | re.I):
+        nets.update(word.lower() for word in match[1].split())
+    return nets - {"0"}
+
+
 def main():
     folder, vdd, alpha = setting()
 
@@ -60,8 +72,13 @@ def main():
                    analysis=f"tran 1u {stop}u {RAMP_US}u 1u uic\nset filetype=ascii\nwrite {ramp_raw}")
     simulate(path)
     state = last_voltages(ramp_raw)
+
+    # KLU takes .ic only on a net with a matrix element of its own. A net set
+    # by a voltage source or a bridge output has none, and its source sets it
+    # anyway, so those nets start free.
+    sourced = source_nets(path.read_text())
     initial = "\n".join(f".ic v({name})={value:.9g}" for name, value in sorted(state.items())
-                        if name.lower() not in ("vsup", "vdig", "ckin", "rst", "start"))
+                        if name.lower() not in sourced)
 
     # two conversions from the state at the end of the ramp
     stop = RELEASE_US + WARMUP + CONVERSIONS * (LENGTH + 2) + 4
