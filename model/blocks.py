@@ -23,6 +23,7 @@ SOURCES = [ROOT / "model" / "wetherm_model_tb.sv", ROOT / "model" / "wetherm_mod
            ROOT / "rtl" / "wetherm_ctrl.sv"]
 
 TEMPERATURES = np.arange(-40, 126, 5)
+PATTERNS = 16
 BOLTZMANN = 1.380649e-23
 NOISE_TEMPERATURE_C = 25.0
 
@@ -129,36 +130,64 @@ NUMBER = r"(\S+)"
 # ---------------------------------------------------------------------------
 
 def frontend(run, temperatures):
-    """VBE_L and VBE_R of each DEM state at each temperature, settled."""
+    """VBE_L and VBE_R of each DEM pattern at each temperature, settled.
+
+    Pattern k < 8 has line k high (source k feeds Q_L), pattern 8 + k line
+    k low (source k feeds Q_R, the other seven Q_L).
+    """
     temperatures = np.atleast_1d(np.asarray(temperatures, dtype=float))
     if np.any(temperatures != np.round(temperatures)) or np.any(np.diff(temperatures) <= 0):
         raise ModelError("the front-end sweep takes rising temperatures in whole degrees")
-    for state in range(8):
-        (run.folder / f"frontend_{state}").unlink(missing_ok=True)
+    for pattern in range(PATTERNS):
+        (run.folder / f"frontend_{pattern}").unlink(missing_ok=True)
     steps = np.diff(temperatures)
     step = steps.min() if len(steps) else 1.0
     path = build(run, "frontend", {"@TSTART@": f"{temperatures[-1]:g}", "@TSTOP@": f"{temperatures[0]:g}",
-                                   "@TSTEP@": f"{-step:g}"}, ["bias", "frontend"])
+                                   "@TSTEP@": f"{-step:g}", "@TLEAD@": f"{temperatures[-1] + step:g}",
+                                   "@TGATE@": f"{temperatures[-1] + step / 2:g}"}, ["bias", "frontend"])
     simulate(run, path, compatible=False)
-    vbe_l = np.zeros((len(temperatures), 8))
-    vbe_r = np.zeros((len(temperatures), 8))
-    for state in range(8):
-        data = run.folder / f"frontend_{state}"
+    vbe_l = np.zeros((len(temperatures), PATTERNS))
+    vbe_r = np.zeros((len(temperatures), PATTERNS))
+    for pattern in range(PATTERNS):
+        data = run.folder / f"frontend_{pattern}"
         if not data.is_file():
-            raise ModelError(f"front-end run wrote no data for DEM state {state}")
+            raise ModelError(f"front-end run wrote no data for DEM pattern {pattern}")
         table = np.atleast_2d(np.loadtxt(data, skiprows=1))
         rows = [np.flatnonzero(np.isclose(table[:, 0], temperature)) for temperature in temperatures]
         if any(len(row) != 1 for row in rows):
-            raise ModelError(f"front-end run for DEM state {state} lacks a temperature of the grid")
+            raise ModelError(f"front-end run for DEM pattern {pattern} lacks a temperature of the grid")
         rows = [row[0] for row in rows]
-        vbe_l[:, state] = table[rows, 1]
-        vbe_r[:, state] = table[rows, 2]
-    delta = vbe_r - vbe_l
+        vbe_l[:, pattern] = table[rows, 1]
+        vbe_r[:, pattern] = table[rows, 2]
+
     # a dead bias core leaves both emitters near zero and dVBE small
-    if np.any(vbe_r < 0.3) or np.any(vbe_r > 1.0) or np.any(delta < 0.02) or np.any(delta > 0.1):
-        raise ModelError(f"front end out of range: VBE_R {vbe_r.min():.3f} to {vbe_r.max():.3f} V, "
+    high, low = emitters(vbe_l, vbe_r)
+    delta = high - low
+    if np.any(high < 0.3) or np.any(high > 1.0) or np.any(delta < 0.02) or np.any(delta > 0.1):
+        raise ModelError(f"front end out of range: VBE at 7 I_B {high.min():.3f} to {high.max():.3f} V, "
                          f"dVBE {delta.min() * 1e3:.1f} to {delta.max() * 1e3:.1f} mV")
     return temperatures, vbe_l, vbe_r
+
+
+def emitters(vbe_l, vbe_r):
+    """Emitters at 7 I_B and at I_B in each pattern, Q_R and Q_L exchanged
+    in the one-cold patterns; the last axis runs over the patterns."""
+    vbe_l, vbe_r = np.asarray(vbe_l), np.asarray(vbe_r)
+    high = np.concatenate([vbe_r[..., :8], vbe_l[..., 8:]], axis=-1)
+    low = np.concatenate([vbe_l[..., :8], vbe_r[..., 8:]], axis=-1)
+    return high, low
+
+
+def mean_emitters(values, swap=True):
+    """DEM-averaged emitters at 7 I_B and at I_B from a parameter set.
+
+    With the swap on, both swap states count equally, as over a conversion.
+    """
+    patterns = PATTERNS if swap else 8
+    vbe_l = np.array([values[f"vbe_l_{pattern}"] for pattern in range(PATTERNS)])
+    vbe_r = np.array([values[f"vbe_r_{pattern}"] for pattern in range(PATTERNS)])
+    high, low = emitters(vbe_l, vbe_r)
+    return float(high[:patterns].mean()), float(low[:patterns].mean())
 
 
 def modulator_capacitors(text):
@@ -280,8 +309,9 @@ def block_runs(run, temperatures, with_noise=True):
     found = {}
     if with_noise:
         index = int(np.argmin(np.abs(temperatures - NOISE_TEMPERATURE_C)))
-        delta = (vbe_r[index] - vbe_l[index]).mean()
-        mu = ratios["alpha"] * delta / (vbe_r[index].mean() + ratios["alpha"] * delta)
+        high, low = emitters(vbe_l[index], vbe_r[index])
+        delta = (high - low).mean()
+        mu = ratios["alpha"] * delta / (high.mean() + ratios["alpha"] * delta)
         found = noise(run, ratios, mu, ratios["alpha"])
     return Blocks(temperatures, vbe_l, vbe_r, ratios, amplifiers, offset, found)
 
@@ -292,8 +322,8 @@ def block_runs(run, temperatures, with_noise=True):
 
 def parameters(blocks, index, with_noise=False):
     """Model parameters at one temperature of the block runs."""
-    values = {f"vbe_l_{state}": blocks.vbe_l[index, state] for state in range(8)}
-    values.update({f"vbe_r_{state}": blocks.vbe_r[index, state] for state in range(8)})
+    values = {f"vbe_l_{pattern}": blocks.vbe_l[index, pattern] for pattern in range(PATTERNS)}
+    values.update({f"vbe_r_{pattern}": blocks.vbe_r[index, pattern] for pattern in range(PATTERNS)})
     values.update({name: blocks.ratios[name] for name in ("alpha", "cu_ci1", "b", "k")})
     values.update(blocks.amplifiers)
     values["vos_cmp"] = blocks.vos_cmp
@@ -323,52 +353,71 @@ def read_parameters(path):
 # Model runs
 # ---------------------------------------------------------------------------
 
-def compile_model(folder, length, conversions=1, warmup=32):
-    binary = Path(folder) / f"wetherm_model_{length}x{conversions}.vvp"
+def compile_model(folder, length, conversions=1, warmup=32, swap=True, tap=0, sources=None):
+    """Controller and model for conversions of length clocks, back to back.
+
+    swap sets the PNP swap mode, which +swap can still override at run
+    time. tap > 0 also reports the count and residue after tap clocks of
+    each conversion, which are those of a conversion of tap clocks.
+    """
+    name = f"wetherm_model_{length}x{conversions}" + ("" if swap else "_noswap") + (f"_tap{tap}" if tap else "")
+    binary = Path(folder) / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-s", "wetherm_model_tb", f"-Pwetherm_model_tb.LENGTH={length}",
                f"-Pwetherm_model_tb.WARMUP={warmup}", f"-Pwetherm_model_tb.CONVERSIONS={conversions}",
-               "-o", str(binary)] + [str(source) for source in SOURCES]
+               f"-Pwetherm_model_tb.SWAP={int(bool(swap))}", f"-Pwetherm_model_tb.TAP={tap}",
+               "-o", str(binary)] + [str(source) for source in (sources or SOURCES)]
     result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
+    if result.returncode != 0 or re.search(r"sorry", result.stdout + result.stderr, re.I):
         raise ModelError("model did not compile\n" + result.stdout + result.stderr)
     return binary
 
 
-def run_model(binary, parameter_file, conversions=1, seed=1):
-    """Counts and final x1 residues (V) of the conversions after reset."""
-    result = subprocess.run(["vvp", "-n", str(binary), f"+model={parameter_file}", f"+seed={seed}"],
-                            capture_output=True, text=True)
+def model_output(binary, parameter_file, conversions=1, seed=1, swap=None):
+    """Counts and x1 residues (V) of the conversions, and of their taps."""
+    command = ["vvp", "-n", str(binary), f"+model={parameter_file}", f"+seed={seed}"]
+    if swap is not None:
+        command.append(f"+swap={int(bool(swap))}")
+    result = subprocess.run(command, capture_output=True, text=True)
     found = re.findall(r"^conversion (\d+) count (\d+) residue (\S+)$", result.stdout, re.M)
-    if result.returncode != 0 or re.search(r"FATAL|ERROR", result.stdout + result.stderr) or len(found) != conversions:
+    taps = re.findall(r"^conversion (\d+) tap \d+ count (\d+) residue (\S+)$", result.stdout, re.M)
+    if result.returncode != 0 or re.search(r"FATAL|ERROR", result.stdout + result.stderr) or len(found) != conversions \
+            or (taps and len(taps) != conversions):
         raise ModelError(f"model run on {parameter_file} failed (exit {result.returncode})\n"
                          + result.stdout[-2000:] + result.stderr[-2000:])
-    return [(int(count), float(residue)) for _, count, residue in found]
+    return ([(int(count), float(residue)) for _, count, residue in found],
+            [(int(count), float(residue)) for _, count, residue in taps])
 
 
-def residue_counts(residue, values):
+def run_model(binary, parameter_file, conversions=1, seed=1, swap=None):
+    """Counts and final x1 residues (V) of the conversions after reset."""
+    return model_output(binary, parameter_file, conversions, seed, swap)[0]
+
+
+def residue_counts(residue, values, swap=True):
     """The first integrator's residue in counts, from the charge balance.
 
     Over a conversion x1 gathers 2 Cu/C_i1 (alpha dVBE (N - count) -
-    VBE_R count), so N mu = count + x1 C_i1 / (2 Cu (VBE_R + alpha dVBE)).
+    VBE count), so N mu = count + x1 C_i1 / (2 Cu (VBE + alpha dVBE)), with
+    VBE from the emitter at 7 I_B, averaged over both swap states when the
+    swap is on.
     """
-    vbe_l = np.mean([values[f"vbe_l_{state}"] for state in range(8)])
-    vbe_r = np.mean([values[f"vbe_r_{state}"] for state in range(8)])
-    return residue / (2 * values["cu_ci1"] * (vbe_r + values["alpha"] * (vbe_r - vbe_l)))
+    high, low = mean_emitters(values, swap)
+    return residue / (2 * values["cu_ci1"] * (high + values["alpha"] * (high - low)))
 
 
-def conversion(folder, temperature_c, length=128, warmup=32):
+def conversion(folder, temperature_c, length=128, warmup=32, swap=True):
     """Block runs at one temperature, then one model conversion from reset.
 
     Reads the corner and sample from signoff's environment and works in
     folder. Returns the count and the first integrator's final residue in
-    volts and in counts.
+    volts and in counts, with the PNP swap on unless swap is False.
     """
     run = setting(folder)
     blocks = block_runs(run, [temperature_c], with_noise=False)
     values = parameters(blocks, 0)
     path = write_parameters(run.folder / f"model_{temperature_c:g}c.txt", values,
                             [f"block runs at {run.corner or 'the run corner'}, {temperature_c:g} C"])
-    binary = compile_model(run.folder, length, 1, warmup)
+    binary = compile_model(run.folder, length, 1, warmup, swap)
     count, residue = run_model(binary, path)[0]
-    return {"count": count, "residue_v": residue, "residue_counts": float(residue_counts(residue, values)),
+    return {"count": count, "residue_v": residue, "residue_counts": float(residue_counts(residue, values, swap)),
             "parameters": path}

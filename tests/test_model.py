@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -10,12 +11,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
-from model.blocks import (ModelError, compile_model, read_parameters, residue_counts,  # noqa: E402
-                          run_model, write_parameters)
+from model.blocks import (SOURCES, ModelError, compile_model, model_output, read_parameters,  # noqa: E402
+                          residue_counts, run_model, write_parameters)
 from wetherm.decode import temperature_from_mu  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 IDEAL = CASES / "model_ideal.txt"
+FAULTS = ROOT / "tests" / "faults"
 
 
 def ideal_mu(values):
@@ -79,8 +81,8 @@ def pair_errors(binary, folder, vos1):
     for temperature, vbe_l, vbe_r in table:
         values = dict(base)
         for state in range(8):
-            values[f"vbe_l_{state}"] = vbe_l
-            values[f"vbe_r_{state}"] = vbe_r
+            values[f"vbe_l_{state}"] = values[f"vbe_r_{state + 8}"] = vbe_l
+            values[f"vbe_r_{state}"] = values[f"vbe_l_{state + 8}"] = vbe_r
         path = write_parameters(folder / f"pair_{temperature:g}.txt", values)
         count, residue = run_model(binary, path)[0]
         mu = (count + residue_counts(residue, values)) / 1024
@@ -105,6 +107,87 @@ def test_ota1_offset_trimmed(binaries, tmp_path):
     mu = 13 * delta / (vbe_r + 13 * delta)
     shifted = temperature_from_mu(mu + 14 * 1e-3 / 2 / (vbe_r + 13 * delta)) - temperature_from_mu(mu)
     assert errors[temperatures == 25][0] == pytest.approx(shifted, rel=0.05)
+
+
+# ---------------------------------------------------------------------------
+# PNP swap and back-to-back conversions
+# ---------------------------------------------------------------------------
+
+def mismatched(folder, shift=1e-3):
+    """Ideal blocks with Q_L's VBE raised by shift at either current."""
+    values = read_parameters(IDEAL)
+    for pattern in range(16):
+        values[f"vbe_l_{pattern}"] += shift
+    return values, write_parameters(folder / "mismatch.txt", values)
+
+
+def corrected_mu(binary, path, values, length, swap):
+    count, residue = run_model(binary, path, swap=swap)[0]
+    return (count + residue_counts(residue, values, swap)) / length
+
+
+def test_swap_removes_pnp_mismatch(binaries, tmp_path):
+    """A VBE shift of Q_L moves mu to first order with the swap off only."""
+    shift = 1e-3
+    values, path = mismatched(tmp_path, shift)
+    ideal = read_parameters(IDEAL)
+    high, delta = ideal["vbe_r_0"], ideal["vbe_r_0"] - ideal["vbe_l_0"]
+
+    off = corrected_mu(binaries[1024], path, values, 1024, swap=False)
+    assert off == pytest.approx(13 * (delta - shift) / (high + 13 * (delta - shift)), abs=2e-5)
+
+    # what the swap leaves is VBE raised by half the shift, plus the DEM
+    # cycles that fall unevenly between the two swap states
+    on = corrected_mu(binaries[1024], path, values, 1024, swap=True)
+    first_order = off - ideal_mu(ideal)
+    assert abs(on - 13 * delta / (high + shift / 2 + 13 * delta)) < 0.03 * abs(first_order)
+    assert abs(on - ideal_mu(ideal)) < 0.1 * abs(first_order)
+
+
+def test_swap_mode_compiled_or_given(binaries, tmp_path):
+    values, path = mismatched(tmp_path)
+    binary = compile_model(tmp_path, 128, 1, warmup=2, swap=False)
+    assert run_model(binary, path) == run_model(binaries[128], path, swap=False)
+    assert run_model(binary, path, swap=True) == run_model(binaries[128], path)
+    assert run_model(binary, path) != run_model(binaries[128], path)
+
+
+def test_tap_equals_shorter_conversion(binaries, tmp_path):
+    values, path = mismatched(tmp_path)
+    binary = compile_model(tmp_path, 1024, 1, warmup=2, tap=128)
+    conversions, taps = model_output(binary, path)
+    assert taps == run_model(binaries[128], path)
+    assert conversions == run_model(binaries[1024], path)
+
+
+def back_to_back(folder, sources=None):
+    values, path = mismatched(folder)
+    binary = compile_model(folder, 128, 4, warmup=2, sources=sources)
+    return run_model(binary, path, conversions=4)
+
+
+def test_back_to_back_conversions(tmp_path):
+    """Conversions that follow one another read as the first from reset."""
+    results = back_to_back(tmp_path)
+
+    # each conversion leaves the pointer and the swap sequence part-way
+    count = results[0][0]
+    assert (128 - count) % 32 != 0
+    assert results == [results[0]] * 4
+
+
+def test_back_to_back_fault(tmp_path):
+    """A controller that keeps its sequences at CLEAR fails the same check."""
+    assert shutil.which("patch"), "patch is not on PATH"
+    copy = tmp_path / "rtl"
+    copy.mkdir()
+    shutil.copy(ROOT / "rtl" / "wetherm_ctrl.sv", copy)
+    result = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(FAULTS / "ctrl_sequences_kept.patch")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    sources = [copy / "wetherm_ctrl.sv" if source.name == "wetherm_ctrl.sv" else source for source in SOURCES]
+    results = back_to_back(tmp_path, sources)
+    assert any(result != results[0] for result in results[1:])
 
 
 # ---------------------------------------------------------------------------

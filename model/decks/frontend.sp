@@ -1,6 +1,6 @@
-* wetherm model block run, emitter voltages of every DEM state over temperature
+* wetherm model block run, emitter voltages of every DEM pattern over temperature
 * ---------------------------------------------------------------------------
-* frontend.sp    bias core and front end, settled, 125 to -40 C
+* frontend.sp    bias core and front end, sixteen DEM patterns, 125 to -40 C
 * ---------------------------------------------------------------------------
 
 .include @HEADER@
@@ -27,7 +27,7 @@ XCSL  vbe_l 0     sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
 XCSR  vbe_r 0     sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
 
 * ---------------------------------------------------------------------------
-* DEM state, held levels behind 1 kOhm
+* DEM pattern, held levels behind 1 kOhm
 * ---------------------------------------------------------------------------
 
 VD0   d0    0     0
@@ -57,23 +57,62 @@ RD7   d7    dem7  1k
 * each mode.
 .nodeset v(pbias)={@VDD@-0.75} v(pcas)={@VDD@-0.95}
 
+* Every sweep starts from a new operating point, which took 500 to 2400
+* iterations of gmin stepping against about 200 for the whole sweep. After
+* the first sweep, each sweep therefore starts one step above the grid with
+* pbias held at the first sweep's value, and the hold lets go before the
+* first grid point, which continues from there.
+VHOLD hold  0     0
+VPIN  pin   0     0
+BPIN  pbias 0     I = v(hold) * (temper > @TGATE@ ? 1 : 0) * (v(pbias) - v(pin))
+
 * Default tolerances let the emitters depend on the sweep step by up to
 * 40 uV at 125 C, 0.2 C of reading; these agree within 0.1 uV.
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
 
-* Each state is swept from hot to cold. At 125 C dynamic gmin stepping
+* Each pattern is swept from hot to cold. At 125 C dynamic gmin stepping
 * finds the operating point, while at -40 C it fails and true gmin stepping
-* takes twice the iterations of the whole sweep.
+* takes twice the iterations of the whole sweep. Pattern k < 8 is line k
+* high, pattern 8 + k line k low.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vbe_l) v(vbe_r) i(vsup)
-foreach state 0 1 2 3 4 5 6 7
-  alter vd$state dc = @VDD@
-  dc temp @TSTART@ @TSTOP@ @TSTEP@
-  wrdata frontend_$state v(vbe_l) v(vbe_r) i(vsup)
-  alter vd$state dc = 0
+save v(vbe_l) v(vbe_r) i(vsup) v(pbias)
+
+* one-hot patterns
+alter vd0 dc = @VDD@
+dc temp @TSTART@ @TSTOP@ @TSTEP@
+wrdata frontend_0 v(vbe_l) v(vbe_r) i(vsup)
+let held = v(pbias)[0]
+set pinned = "$&held"
+alter vd0 dc = 0
+destroy all
+
+alter vpin dc = $pinned
+alter vhold dc = 1e-3
+foreach line 1 2 3 4 5 6 7
+  alter vd$line dc = @VDD@
+  dc temp @TLEAD@ @TSTOP@ @TSTEP@
+  wrdata frontend_$line v(vbe_l) v(vbe_r) i(vsup)
+  alter vd$line dc = 0
+  destroy all
+end
+
+* one-cold patterns
+foreach line 0 1 2 3 4 5 6 7
+  alter vd0 dc = @VDD@
+  alter vd1 dc = @VDD@
+  alter vd2 dc = @VDD@
+  alter vd3 dc = @VDD@
+  alter vd4 dc = @VDD@
+  alter vd5 dc = @VDD@
+  alter vd6 dc = @VDD@
+  alter vd7 dc = @VDD@
+  alter vd$line dc = 0
+  let pattern = $line + 8
+  dc temp @TLEAD@ @TSTOP@ @TSTEP@
+  wrdata frontend_$&pattern v(vbe_l) v(vbe_r) i(vsup)
   destroy all
 end
 .endc
