@@ -144,7 +144,9 @@ def frontend(run, temperatures):
     step = steps.min() if len(steps) else 1.0
     path = build(run, "frontend", {"@TSTART@": f"{temperatures[-1]:g}", "@TSTOP@": f"{temperatures[0]:g}",
                                    "@TSTEP@": f"{-step:g}", "@TLEAD@": f"{temperatures[-1] + step:g}",
-                                   "@TGATE@": f"{temperatures[-1] + step / 2:g}"}, ["bias", "frontend"])
+                                   "@TGATE@": f"{temperatures[-1] + step / 2:g}",
+                                   "@PBIAS@": "v(pbias)[0]" if len(temperatures) > 1 else "v(pbias)"},
+                 ["bias", "frontend"])
     simulate(run, path, compatible=False)
     vbe_l = np.zeros((len(temperatures), PATTERNS))
     vbe_r = np.zeros((len(temperatures), PATTERNS))

@@ -84,7 +84,7 @@ save v(vbe_l) v(vbe_r) i(vsup) v(pbias)
 alter vd0 dc = @VDD@
 dc temp @TSTART@ @TSTOP@ @TSTEP@
 wrdata frontend_0 v(vbe_l) v(vbe_r) i(vsup)
-let held = v(pbias)[0]
+let held = @PBIAS@
 set pinned = "$&held"
 alter vd0 dc = 0
 destroy all
