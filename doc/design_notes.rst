@@ -518,6 +518,30 @@ The dem bench already saves only the two ammeter currents that it integrates, so
 
 With the three kept int1 tries, the int1 deck of 8644f49 took 89.9 s at tt, 101.3 s at slow and 99.3 s at fast against 231.9, 213.6 and 295.3 s for the deck of d16237c (two runs each, run side by side), 291 s against 741 s or 61% less. settle_ns came out at 204.293, 347.809 and 162.763 ns against 204.526, 347.901 and 162.911 ns. The dem bench's saving is that of try 16, 12% of its 40-sample runs.
 
+1.59 Model bench with the PNP swap
+----------------------------------
+
+With the swap in the model (3ca27da) every parameter file needs the sixteen DEM patterns, but the front-end block run still wrote only the eight one-hot ones, so the model bench stopped on its first file (``model_-40c.txt`` lacks ``vbe_l_8``). The front-end deck now sweeps all sixteen patterns in its one ngspice run, pattern 8 + k with line k low.
+
+Each DC sweep starts from its own operating point. At tt that took up to 2200 iterations of gmin stepping at 125 C, about 1000 on average, against about 170 for the 33 points that follow, and the sixteen sweeps took 18 836 iterations and 6.4 s against 8660 and 3.5 s for the eight one-hot ones. A nodeset on pbias within about 10 mV of its solution let the operating point converge at once, but pbias moves with corner, sample and temperature by far more than that. After the first sweep, each sweep therefore starts one grid step above the grid with pbias held at the first sweep's value by a B-source that conducts only above the grid, and the first grid point continues from there with the hold released. At tt the sixteen sweeps then took 3912 iterations and 1.95 s, and the emitters moved by at most 4.7 nV against sweeps from their own operating points. A hold far off costs only time, because ngspice then falls back on gmin stepping (held 83 mV off, the grid point still came out within 2e-11 V). At fast the one-cold sweeps of most samples still fall back at a point or two near 125 C, as they do from their own operating points. There the deck took 5000 to 28 000 iterations over ten samples, against 10 000 to 41 000 without the hold. The first version of the deck indexed pbias at a sweep of one temperature, which the circuit bench's model conversion runs, and failed there (dd7c93e, mended in a55a018).
+
+The residue scale and the decoder fit took the mean of the one-hot patterns. With the swap on both now average the emitter at 7 I_B and the one at I_B over all sixteen patterns, which at tt without mismatch differs from the one-hot mean by 0.3 nV. ``make fit`` on a55a018 moved the decoded temperature by at most 7e-5 C for mu from 0.36 to 0.632, so wetherm/coefficients.py stays as fitted at 82a7763.
+
+The model bench of a55a018 gives the figures below over the 30 samples of each corner (``signoff sim signoff/wetherm.toml model --corner CORNER --samples 30 -j 2``), as mean - 3 sigma of the lowest and mean + 3 sigma of the highest trimmed error, the largest untrimmed error of any sample, and the resolution without mismatch. Each temperature runs a 4096-clock conversion with the swap on, whose count after 1024 clocks and the first integrator's residue there give the residue-corrected reading, and a 1024-clock conversion with the swap off. The plain count is that of the 4096-clock conversion, trimmed by its own reading at 25 C.
+
+======  =================  =================  =================  =================  ==========
+Corner  Trimmed, swap on,  Trimmed, swap      Plain 4096-clock   Untrimmed, swap    Resolution
+        C                  off, C             count, C           on / off, C        C
+======  =================  =================  =================  =================  ==========
+tt      -0.28 / +0.20      -1.10 / +1.16      -0.38 / +0.38      10.15 / 10.03      0.052
+slow    -0.54 / +0.27      -1.20 / +1.05      -0.58 / +0.41      12.92 / 12.87      0.065
+fast    -0.23 / +0.43      -1.16 / +1.39      -0.38 / +0.53      8.47 / 8.77        0.046
+======  =================  =================  =================  =================  ==========
+
+The swap removes the Q_L and Q_R term of 1.47, and the trimmed error meets the stretch bound of ±1.0 C at every corner. The swap-off figures are those of the bench at 835dbe1 for the samples compared (tt samples 1 and 2, to every printed digit). The untrimmed error is mostly OTA1's offset (1.26), which the swap leaves in place. Without mismatch the swap changes no figure, because the two swap states then see the same emitters.
+
+One model run took 17.0 CPU seconds at tt against 17.0 s at 835dbe1 (three alternating runs each, other jobs sharing the machine), 17.8 s against 14.5 s at slow and 18.4 s against 16.9 s at fast (two each). At tt the front-end deck took 2.4 s against 3.8 s, and the error conversions in Icarus 2.4 s against 0.6 s. The circuit bench's model conversion took 9.8, 10.6 and 9.8 CPU seconds at -40, 25 and 125 C against 14.2, 12.5 and 10.7 s, because its single-temperature sweeps at -40 C no longer need true gmin stepping.
+
 2 Open points
 =============
 
@@ -550,3 +574,5 @@ The layout fault (tests/faults/frontend_cascode_gate.patch) writes one offset of
 The alpha-bank fault (tests/faults/alpha_unit_swapped.patch) puts the input plate of the last unit of the positive alpha bank on the negative half's net, so that unit takes charge of the wrong sign and alpha falls from 13 to 12. Circuit and model move alike, so the agreement rows do not see it, and the model bench's capacitor block run reads alpha 12. fit_typical catches it in the model bench's one run at tt, where the decoder fitted at 13 reads 14.3 C off (the CI run of ddf2357). Applied to a copy outside CI, the trimmed error at tt stayed within 1.3 C, so the trimmed-error rows alone would not have caught it.
 
 The controller fault (tests/faults/ctrl_pointer_after_one.patch) steps the DEM pointer after a decision of 1 instead of 0. The controller bench counts 28103 failures on it in the CI run of ddf2357.
+
+The sequence fault (tests/faults/ctrl_sequences_kept.patch) keeps the controller's DEM pointer, DEM cycle count and swap state from one conversion to the next instead of returning them at CLEAR. tests/test_model.py applies it to a copy and runs four back-to-back 128-clock conversions of the model with Q_L 1 mV above Q_R. Without the fault all four count 67 with the same residue, although the first leaves its pointer 29 zeros into the 32 of the swap sequence. With it the residue-corrected count reads 66.806, 66.804, 66.786 and 66.750.

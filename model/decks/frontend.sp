@@ -57,11 +57,12 @@ RD7   d7    dem7  1k
 * each mode.
 .nodeset v(pbias)={@VDD@-0.75} v(pcas)={@VDD@-0.95}
 
-* Every sweep starts from a new operating point, which took 500 to 2400
-* iterations of gmin stepping against about 200 for the whole sweep. After
+* Every sweep starts from a new operating point, which took up to 2200
+* iterations of gmin stepping against about 170 for the grid points. After
 * the first sweep, each sweep therefore starts one step above the grid with
 * pbias held at the first sweep's value, and the hold lets go before the
-* first grid point, which continues from there.
+* first grid point, which continues from there. At fast some one-cold
+* sweeps still fall back on gmin stepping, as they do without the hold.
 VHOLD hold  0     0
 VPIN  pin   0     0
 BPIN  pbias 0     I = v(hold) * (temper > @TGATE@ ? 1 : 0) * (v(pbias) - v(pin))
@@ -89,6 +90,7 @@ set pinned = "$&held"
 alter vd0 dc = 0
 destroy all
 
+* 1 mS against about 40 uS from the op-amp's output stage
 alter vpin dc = $pinned
 alter vhold dc = 1e-3
 foreach line 1 2 3 4 5 6 7
