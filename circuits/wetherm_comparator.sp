@@ -38,5 +38,7 @@ XLN   sn   outp VSS VSS VDD VDD outn sky130_fd_sc_hd__nand2_1
 CWP   xp   VSS  2f
 CWN   xn   VSS  2f
 CWT   tail VSS  2f
+CWOP  outp VSS  2f    $ latch outputs, each crossing to the other NAND and its pin
+CWON  outn VSS  2f
 
 .ends wetherm_comparator

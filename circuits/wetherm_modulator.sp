@@ -239,7 +239,7 @@ CWS2P  s2p    VSS   3f
 CWS2N  s2n    VSS   3f
 CWX2P  x2p    VSS   5f
 CWX2N  x2n    VSS   5f
-CWSEL  sel    VSS   5f
+CWSEL  sel    VSS   15f   $ bs from the comparator to the selection gates of both banks, about 150 um
 CWSW   swap   VSS   5f
 
 .ends wetherm_modulator

@@ -549,6 +549,30 @@ The swap removes the Q_L and Q_R term of 1.47, and the trimmed error meets the s
 
 One model run took 17.0 CPU seconds at tt against 17.0 s at 835dbe1 (three alternating runs each, other jobs sharing the machine), 17.8 s against 14.5 s at slow and 18.4 s against 16.9 s at fast (two each). At tt the front-end deck took 2.4 s against 3.8 s, and the error conversions in Icarus 2.4 s against 0.6 s. The circuit bench's model conversion took 9.8, 10.6 and 9.8 CPU seconds at -40, 25 and 125 C against 14.2, 12.5 and 10.7 s, because its single-temperature sweeps at -40 C no longer need true gmin stepping.
 
+1.61 Comparator latch flipped in reset at ff, 1.62 V, 125 C
+-----------------------------------------------------------
+
+In `make crossings` at 1a8c56e the circuit bench at ff, 1.62 V and 125 C (ff_hot_low) stopped on its latch check: bs moved while the comparator was in reset at 108.514 and 139.514 us. Each time bs went from 1.62 to 0.47 V and bs_b from 0 to 1.40 V within one 0.35 ns time step, 1.9 ns after ph1 rose and 0.4 ns before ph1c rose, as the phase generator's p1d began to rise into the gate that makes ph1c. xp and xn stayed at 1.619 V, the NAND inputs at 1.604 and 1.636 V and both supplies at their levels, and no controller output changed in the steps around it. The same deck with the fast corner's passives at 1.62 V stopped at 36.512 and 109.513 us.
+
+bs_b was loaded by one NAND input alone, and bs by 10 fF of wire load and four gates, while the comparator bench gives them 5 fF and 20 fF. Within a long step the discrete equations of a latch on such nodes have the flipped state as a second solution, which Newton can reach without anything driving the latch. The tries below added capacitance at the nets in a copy of the deck that ``signoff sim scripts/wetherm_crossings.toml circuit --corner ff_hot_low --at temp=125`` writes, one run each. Tries 1 to 4 are on 1a8c56e, tries 5 to 8 on 58281e6 with the swap.
+
+=====  ========================================  ==========================================================
+Try    Change                                    Result
+=====  ========================================  ==========================================================
+1      bs 10 fF and bs_b 5 fF more               held to 141 us, past both stops
+2      bs_b 5 fF more                            held
+3      bs 10 fF more                             held
+4      chgtol 1e-13, without and with try 1      bs moved 4 and 5 times in reset, in the warm-up
+5      none, with the swap                       bs moved at 52.514 us
+6      bs 12 fF and bs_b 2 fF more               held
+7      bs 10 fF and bs_b 5 fF more               held
+8      none and try 6, at 124 C                  both held
+=====  ========================================  ==========================================================
+
+The moves of try 4 follow evaluations that end undecided in the warm-up (1.57), which no load can settle. Try 5 with the fast corner's passives at 1.62 V held, with a count of 78 and an ideal count of 78.4458. Because the latch can move only within a step that crosses the rise of ph1c, no time-step setting was changed, as 1.56 and 1.57 showed that every step setting tried moves the figures.
+
+The modulator's wire load on bs is now 15 fF, for its route from the comparator to the selection gates of both input banks, so that bs carries the 20 fF of the comparator bench with the 5 fF of its route to the controller. The comparator gives each latch output 2 fF for its crossing to the other NAND and its pin. This is try 6. A project row holds the circuit at ff, 1.62 V and 125 C with the fast corner's passives, because a corner of its own would add a run of every row without corners.
+
 2 Open points
 =============
 
