@@ -93,13 +93,16 @@ def main():
     print(f"ramp_ms = {RAMP_US / 1000:g}")
     print(f"initial_nodes = {len(state)}")
     for label, values in (("first", first), ("settled", second)):
-        for name in ("count", "ideal_count", "ideal_error_counts", "x1_residue_v", "pointer_errors"):
+        for name in ("count", "ideal_count", "ideal_error_counts", "x1_residue_v", "pointer_errors",
+                     "swap_errors", "count_swap"):
             print(f"{label}_{name} = {values[name]:.6g}")
     print(f"warmup_difference_counts = {abs(first['count'] - second['count']):.6g}")
     residue = abs((first["count"] - first["ideal_count"]) - (second["count"] - second["ideal_count"]))
     print(f"warmup_ideal_difference_counts = {residue:.6g}")
     if first["pointer_errors"] or second["pointer_errors"]:
         raise CircuitError("the DEM pointer broke its rule")
+    if first["swap_errors"] or second["swap_errors"] or not (first["count_swap"] and second["count_swap"]):
+        raise CircuitError("the swap state broke its sequence, or the swap mode was off")
 
 
 if __name__ == "__main__":
