@@ -43,8 +43,8 @@ BOUNDS = {
     "comparator": [("offset_abs_mv", None, 10), ("delay_ns", None, None)],
     "phases":     [("ph1_gap_ns", 0, None), ("ph2_gap_ns", 0, None)],
     "loop":       [("undecided", None, 0), ("residue_error_counts", None, 2)],
-    "circuit":    [("ideal_error_counts", None, 2), ("pointer_errors", None, 0),
-                   ("supply_ua", None, None)],
+    "circuit":    [("ideal_error_counts", None, 2), ("residue_difference_counts", -0.025, 0.025),
+                   ("pointer_errors", None, 0), ("supply_ua", None, None)],
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
@@ -54,8 +54,10 @@ def run(corner, bench):
     folder = OUT / corner / bench
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                "-j", "1", "--out", str(folder)]
+    # the circuit bench's rows name supplies and temperatures of their own,
+    # so both are pinned to the crossing's
     if bench == "circuit":
-        command += ["--at", f"temp={CORNERS[corner][2]}"]
+        command += ["--at", f"vdd={CORNERS[corner][1]}", "--at", f"temp={CORNERS[corner][2]}"]
     folder.mkdir(parents=True, exist_ok=True)
     with (OUT / corner / f"{bench}.log").open("w") as log:
         status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
@@ -116,7 +118,8 @@ def write_table(name, results):
         if not any((bench, corner) in results for corner in CORNERS):
             continue
         for figure, lowest, highest in bounds:
-            bound = (f">= {lowest}" if lowest is not None else "") + (f"<= {highest}" if highest is not None else "")
+            bound = ", ".join(([f">= {lowest}"] if lowest is not None else []) +
+                              ([f"<= {highest}"] if highest is not None else []))
             lines += [f"   * - {bench}", f"     - {figure}", f"     - {bound or 'printed'}"]
             for corner in CORNERS:
                 status, values = results.get((bench, corner), (None, {}))
