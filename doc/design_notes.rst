@@ -573,6 +573,13 @@ The moves of try 4 follow evaluations that end undecided in the warm-up (1.57), 
 
 The modulator's wire load on bs is now 15 fF, for its route from the comparator to the selection gates of both input banks, so that bs carries the 20 fF of the comparator bench with the 5 fF of its route to the controller. The comparator gives each latch output 2 fF for its crossing to the other NAND and its pin. This is try 6. A project row holds the circuit at ff, 1.62 V and 125 C with the fast corner's passives, because a corner of its own would add a run of every row without corners.
 
+1.62 Warm-up bench stopped on KLU
+--------------------------------
+
+Since the whole-circuit deck moved to KLU, `make warmup` stopped at the start of its second run with "KLU mode cannot create a new element" and "doAnalyses: out of memory". That run starts from the node voltages at the end of the 10 ms ramp through .ic, and KLU can hold a node at its .ic value only where the node already has a matrix element of its own. The count lines, done and the enable inputs are set only by a bridge output or a voltage source and have none. The second run now leaves out every net that a voltage source or a controller bridge sets, which those sources set anyway, and keeps .ic on the 223 others. The run stays on KLU, as the circuit bench does, so that both see the same solver. A 20 us ramp at ff, 1.62 V, 125 C reproduced the stop with the old list and ran with the new one.
+
+At c23ded0 with the swap on (``make warmup``, tt, 1.8 V, 25 C), the first conversion after the ramp counted 60 with an ideal count of 60.593, and the settled one counted 61 with 60.588. The counts differ by the one count allowed, and the ideal counts by 0.005 count, so the count moved only where the state sat at a decision. No pointer or swap error was found in either conversion.
+
 2 Open points
 =============
 
