@@ -580,6 +580,13 @@ Since the whole-circuit deck moved to KLU, `make warmup` stopped at the start of
 
 At c23ded0 with the swap on (``make warmup``, tt, 1.8 V, 25 C), the first conversion after the ramp counted 60 with an ideal count of 60.593, and the settled one counted 61 with 60.588. The counts differ by the one count allowed, and the ideal counts by 0.005 count, so the count moved only where the state sat at a decision. No pointer or swap error was found in either conversion.
 
+1.63 Comparator latch flipped in reset at tt and -40 C
+----------------------------------------------------
+
+The CI run on a clean clone of 7971b03, with the loads of 1.61, stopped at tt and -40 C: bs rose from 0 to 1.07 V within one 0.58 ns step at 135.5101 us, in the gap between the end of ph2 and the rise of ph1, with ph1c low and no DEM or swap line moving. bs then rose over 1 ns as a driven gate does, so bs_b had flipped first within a step. The latch's outputs carried bs's route to the selection gates of both banks, whose other inputs (ph2d, ph2d_b, ph1s) switch at every phase edge and couple into bs through their gates. A flip of a few femtofarads changes less charge than the truncation tolerance (trtol 7 times chgtol, 70 fC), so no step is rejected for it, and a load only moves where the solver lands.
+
+The latch now drives bs and bs_b through equal kit buffers (buf_2), so the switch logic's kickback stops at a buffer and the two NAND gates see equal loads. The run at tt and -40 C held at 1.8 V and at 1.62 V (count error 0.33 count, residue difference +0.0089 count), and a copy with 15 fF more on bs_b in place of the buffers held as well. The comparator bench at tt read a delay of 2.157 ns against 2.186 ns and the same offset.
+
 2 Open points
 =============
 
