@@ -90,11 +90,10 @@ def deck(folder, vdd, warmup, ramp_us=1.0, clock_us=1.5, release_us=RESET_RELEAS
 {kit_cells([modulator, analog, "sky130_fd_sc_hd__buf_2"], set(subcircuits(netlist)))}
 .include {ROOT / "circuits/wetherm_modulator.sp"}
 .include {ROOT / "circuits/wetherm_analog.sp"}
-* Sparse solver with the kit's HSPICE mode: on KLU the comparator's latch
-* flipped in reset (design notes 1.61). The clock starts after the supply ramp:
+* KLU with the kit's HSPICE mode. The clock starts after the supply ramp:
 * with ph1 riding the ramp across the bridge threshold, a rejected step
 * took d_cosim back in time at fast and 25 C (design notes 1.56, 1.57).
-.option method=gear
+.option method=gear klu
 
 * supplies, analog top alone on VDD
 VSUP  vsup   0      {supply}
