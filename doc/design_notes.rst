@@ -587,6 +587,22 @@ The CI run on a clean clone of 7971b03, with the loads of 1.61, stopped at tt an
 
 The latch now drives bs and bs_b through equal kit buffers (buf_2), so the switch logic's kickback stops at a buffer and the two NAND gates see equal loads. The run at tt and -40 C held at 1.8 V and at 1.62 V (count error 0.33 count, residue difference +0.0089 count), and a copy with 15 fF more on bs_b in place of the buffers held as well. The comparator bench at tt read a delay of 2.157 ns against 2.186 ns and the same offset.
 
+1.64 Latch flips at tt and -40 C against loads and solver settings
+------------------------------------------------------------------
+
+The stop of 1.63 was also run in copies of the deck that ``signoff sim signoff/wetherm.toml circuit --corner tt --at vdd=1.8 --at temp=-40`` writes at 4d12d85, one run each and two side by side:
+
+=====================================================  ==================================================
+Change                                                 Result
+=====================================================  ==================================================
+none, with the loads of 1.61                           bs moved at 135.5106 us
+modulator and comparator of 58281e6, without them      bs moved at 139.5104 and 147.5104 us
+the same with itl4 = 5                                 the same 38 697 time points and the same two moves
+loads of 1.61 on the sparse solver, HSPICE mode        held, 961 CPU seconds against 733 s on KLU
+=====================================================  ==================================================
+
+The loads of 1.61 therefore neither caused the stop nor prevented it, and the flips come in time points that converge within a few iterations. At tt and -40 C each flip came about 1 ns before ph1 rose, while the gap delay's reader switched, and at ff_hot_low 0.4 ns before ph1c rose, while the reader of the ph1c delay switched. Those readers' outputs (gapw and p1dw) carry no wire load in the phase generator. ngspice's KLU interface chooses its pivots once, at the first point of the transient with the supply at 0 V, and refactors on them at every iteration without checking the result. The sparse solver held, but at 31% more CPU time, so the deck stays on KLU with the output buffers of 1.63.
+
 2 Open points
 =============
 
