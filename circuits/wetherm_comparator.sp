@@ -31,21 +31,14 @@ XBP   xp   VSS VSS VDD VDD sp   sky130_fd_sc_hd__buf_1
 XBN   xn   VSS VSS VDD VDD sn   sky130_fd_sc_hd__buf_1
 
 * SR latch
-XLP   sp   qn   VSS VSS VDD VDD qp   sky130_fd_sc_hd__nand2_1
-XLN   sn   qp   VSS VSS VDD VDD qn   sky130_fd_sc_hd__nand2_1
-
-* output buffers
-* bs fans out to the switch logic of both banks, whose other inputs switch
-* at every phase edge and kick it. Buffers keep that kickback off the
-* latch, and equal ones on both outputs keep it symmetric.
-XOP   qp   VSS VSS VDD VDD outp sky130_fd_sc_hd__buf_2
-XON   qn   VSS VSS VDD VDD outn sky130_fd_sc_hd__buf_2
+XLP   sp   outn VSS VSS VDD VDD outp sky130_fd_sc_hd__nand2_1
+XLN   sn   outp VSS VSS VDD VDD outn sky130_fd_sc_hd__nand2_1
 
 * estimated wire loads, dropped once the block is drawn
 CWP   xp   VSS  2f
 CWN   xn   VSS  2f
 CWT   tail VSS  2f
-CWOP  qp   VSS  2f    $ latch outputs, each crossing to the other NAND and its buffer
-CWON  qn   VSS  2f
+CWOP  outp VSS  2f    $ latch outputs, each crossing to the other NAND and its pin
+CWON  outn VSS  17f   $ bs_b routed beside bs; a light bs_b let the solver flip the held latch
 
 .ends wetherm_comparator

@@ -583,9 +583,11 @@ At c23ded0 with the swap on (``make warmup``, tt, 1.8 V, 25 C), the first conver
 1.63 Comparator latch flipped in reset at tt and -40 C
 ----------------------------------------------------
 
-The CI run on a clean clone of 7971b03, with the loads of 1.61, stopped at tt and -40 C: bs rose from 0 to 1.07 V within one 0.58 ns step at 135.5101 us, in the gap between the end of ph2 and the rise of ph1, with ph1c low and no DEM or swap line moving. bs then rose over 1 ns as a driven gate does, so bs_b had flipped first within a step. The latch's outputs carried bs's route to the selection gates of both banks, whose other inputs (ph2d, ph2d_b, ph1s) switch at every phase edge and couple into bs through their gates. A flip of a few femtofarads changes less charge than the truncation tolerance (trtol 7 times chgtol, 70 fC), so no step is rejected for it, and a load only moves where the solver lands.
+The CI run on a clean clone of 7971b03, with the loads of 1.61, stopped at tt and -40 C: bs rose from 0 to 1.07 V within one 0.58 ns step at 135.5101 us, in the gap between the end of ph2 and the rise of ph1, with ph1c low and no DEM or swap line moving. bs then rose over 1 ns as a driven gate does, so bs_b had flipped first within a step. A flip of a few femtofarads changes less charge than the truncation tolerance (trtol 7 times chgtol, 70 fC), so no step is rejected for it.
 
-The latch now drives bs and bs_b through equal kit buffers (buf_2), so the switch logic's kickback stops at a buffer and the two NAND gates see equal loads. The run at tt and -40 C held at 1.8 V and at 1.62 V (count error 0.33 count, residue difference +0.0089 count), and a copy with 15 fF more on bs_b in place of the buffers held as well. The comparator bench at tt read a delay of 2.157 ns against 2.186 ns and the same offset.
+The first mend drove bs and bs_b from the latch through equal kit buffers (buf_2, 0351aca), to keep the switch logic's kickback off the latch. It held at tt and -40 C, but in the CI run on a clean clone of 0351aca the runs at tt and 125 C and three others, with the row at ff, 1.62 V and 125 C, stopped with bs moving 13 to 20 times in reset from the first clocks of the warm-up, about 4 ns after ph1c fell. Those clocks end their evaluations undecided (1.57), and with both latch nodes loaded alike the state that reset leaves was settled only after reset began. The buffers were taken out again.
+
+The kept mend gives bs_b 15 fF more, for its route beside bs (17 fF in all), where bs carries 15 fF of route, the selection gates and the controller's bridge. At tt and -40 C it held at 1.8 V and at 1.62 V (count error 0.33 count, residue difference +0.0089 count). The other eight points and the row at ff, 1.62 V and 125 C were then run once each on the same netlists, nine side by side, and all held, with count errors of 0.28 to 0.65 count and residue differences of +0.0013 to +0.0105 count.
 
 1.64 Latch flips at tt and -40 C against loads and solver settings
 ------------------------------------------------------------------
@@ -601,7 +603,7 @@ the same with itl4 = 5                                 the same 38 697 time poin
 loads of 1.61 on the sparse solver, HSPICE mode        held, 961 CPU seconds against 733 s on KLU
 =====================================================  ==================================================
 
-The loads of 1.61 therefore neither caused the stop nor prevented it, and the flips come in time points that converge within a few iterations. At tt and -40 C each flip came about 1 ns before ph1 rose, while the gap delay's reader switched, and at ff_hot_low 0.4 ns before ph1c rose, while the reader of the ph1c delay switched. Those readers' outputs (gapw and p1dw) carry no wire load in the phase generator. ngspice's KLU interface chooses its pivots once, at the first point of the transient with the supply at 0 V, and refactors on them at every iteration without checking the result. The sparse solver held, but at 31% more CPU time, so the deck stays on KLU with the output buffers of 1.63.
+The loads of 1.61 therefore neither caused the stop nor prevented it, and the flips come in time points that converge within a few iterations. At tt and -40 C each flip came about 1 ns before ph1 rose, while the gap delay's reader switched, and at ff_hot_low 0.4 ns before ph1c rose, while the reader of the ph1c delay switched. Those readers' outputs (gapw and p1dw) carry no wire load in the phase generator. ngspice's KLU interface chooses its pivots once, at the first point of the transient with the supply at 0 V, and refactors on them at every iteration without checking the result. The sparse solver held, but at 31% more CPU time, so the deck stays on KLU with the loads of 1.63.
 
 2 Open points
 =============
