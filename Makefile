@@ -60,7 +60,7 @@ packages:
 # one 128-clock conversion of the whole circuit at tt, 1.8 V and 25 C, with
 # the model beside it
 conversion: packages layout
-	signoff sim signoff/wetherm.toml circuit --corner tt --at temp=25 -j 1 --out build/conversion
+	signoff sim signoff/wetherm.toml circuit --corner tt --at temp=25 --at vdd=1.8 -j 1 --out build/conversion
 	$(PYTHON) scripts/conversion.py --expect 25 build/conversion/spec/circuit/*
 
 # each block's shortest bench at the crossings, tabled in doc/crossings.rst;

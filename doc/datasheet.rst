@@ -307,13 +307,16 @@ Figure 3 shows the drawn front end (doc/wetherm_frontend.png, made by scripts/pl
 7 Departures from the classic architecture
 ==========================================
 
-The design follows the classic ratiometric BJT sensor in its charge balance, its DEM of the bias currents and its one-point trim. It departs from it in three places.
+The design follows the classic ratiometric BJT sensor in its charge balance, its DEM of the bias currents and its one-point trim. It departs from it in the four places below.
 
 No beta compensation
    The PNPs are fed emitter currents with their bases at VSS, so VBE follows the collector current I_E·β/(β+1), and the spread of β with process and temperature moves VBE. The classic remedy, a resistor in each base scaled to R_B, is left out to keep the front end and the bias core simple. The error budget carries β spread and its temperature dependence as a 0.2 C systematic term, and the 25 C trim removes its offset.
 
 No chopping
    The first integrator's offset is not chopped. Every sampling capacitor's right plate switches every clock, so the offset charge is the same in every clock whatever bs is, and the 25 C trim leaves little of it. The model case of tests/test_model.py with 1 mV on OTA1 alone, run when the model was written, read -0.011 to +0.002 C after the trim from -40 to 125 C, against the 0.17 C/mV that the error budget allowed. Chopping would need a second set of switches at the summing nodes and a sign-alternating count, for an error that the trim already takes to first order.
+
+PNP swap
+   The classic sensor keeps Q_L at I_B and Q_R at 7·I_B and leaves their mismatch to the trim. SKY130's pnp_05v5 ties its temperature exponent to the same draw as its saturation current, so that mismatch leaves an error that grows away from the trim point, which one trim cannot remove (+1.39 and -1.20 C at mean ± 3σ without the swap, the CI run of ddf2357). The swap exchanges the roles of the two PNPs over the DEM cycles and cancels the term to first order, at the cost of two multiplexers in the switch logic and a swap line from the controller.
 
 MIM capacitors set α
    α is 13 unit capacitors of 50 fF against one, in cap_mim_m3_1, rather than α clocks of ΔVBE integration against one of VBE. Integrating ΔVBE thirteen times per decision would stretch a conversion thirteen-fold at the same clock. The MIM units are not rotated, so their mismatch stays as a random term. The model's capacitor block runs give σ(α)/α of 0.06% over 30 samples at each corner in the CI run of ddf2357, against the 0.1% that the error budget allowed.

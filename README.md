@@ -29,46 +29,50 @@ The sensor's modes are controller inputs, latched when a conversion starts and r
 
 ## 2 Results
 
-The figures below come from `.ci/run` on a clean clone of commit 1a5f62f on 2026-12-23, with an empty HOME. That run ended in SIGNOFF OPEN, with OTA1's offset, a project row that three recorded attempts show out of reach (doc/records), as its only open item. It took 19 minutes of wall time and 129.3 CPU minutes on 8 cores, within the plan's 150, and each circuit run took 6 to 8 CPU minutes (doc/bench_durations.rst). The CPU time depends on the machine: the CI run of bee4b66 on the same day, on a machine then about twice as slow, took 416 CPU minutes with the benches of that commit, so a machine of the kind half as fast would not meet the budget. The front end is simulated from its extracted layout (capacitance only) in every bench, the other blocks are schematics with estimated wire loads, and the accuracy rows come from the real-number model fed by block simulations at each corner and sample. The datasheet (doc/datasheet.rst) gives every row with its view.
+The figures below come from `.ci/run` on a clean clone of commit e23592a on 2026-12-24, with an empty HOME. That run ended in @VERDICT@, with OTA1's offset, a project row that three recorded attempts show out of reach (doc/records), as its only failing item. It took @WALL@ minutes of wall time and @CPU@ CPU minutes on 8 cores, against the plan's 150, with a `make warmup` run sharing the machine for its first @SHARED@ minutes (doc/bench_durations.rst). The front end is simulated from its extracted layout (capacitance only) in every bench, the other blocks are schematics with estimated wire loads, and the accuracy rows come from the real-number model fed by block simulations at each corner and sample. The PNP swap is on in the circuit bench and the model. The datasheet (doc/datasheet.rst) gives every row with its view.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| dem_ratio | at most 0.1 % | 0.082 % | slow, extracted front end, worst of 40 seeds at each corner |
-| bias_phase_margin | at least 55 deg | 67.3 deg | fast |
-| bias_startup | at most 20 us | 5.1 us | slow |
-| int1_settling | at most 400 ns | 348 ns | slow |
-| function_typical | at most 2 counts | 0.59 counts | tt, 25 C |
-| function_corners | at most 2 counts | 0.59 counts | tt, 25 C, worst of nine |
+| dem_ratio | at most 0.1 % | @dem_ratio@ % | slow, extracted front end, worst of 40 seeds at each corner, the worse of the one-hot and one-cold patterns |
+| swap_settling (project row) | at most 490 ns | @swap_settling@ ns | slow, the emitter that falls to I_B at a swap, 40 seeds at each corner |
+| bias_phase_margin | at least 55 deg | @bias_phase_margin@ deg | fast |
+| bias_startup | at most 20 us | @bias_startup@ us | slow |
+| int1_settling | at most 400 ns | @int1_settling@ ns | slow |
+| function_typical | at most 2 counts | @function_typical@ counts | tt, 25 C |
+| function_corners | at most 2 counts | @function_corners@ counts | tt, 125 C, worst of nine |
 | agreement | at most 2 counts | 1 count | tt and slow, worst of nine |
-| supply_current | at most 100 uA | 77.8 uA | tt, 25 C |
-| error_trimmed_high | within ±2.5 C, mean ± 3 sigma | +1.39 C | fast, 30 seeds at each corner, model |
-| error_trimmed_low | within ±2.5 C, mean ± 3 sigma | -1.20 C | slow, 30 seeds at each corner, model |
-| error_untrimmed (stretch, printed) | none | 12.9 C | worst of 90 samples, model |
-| error_trimmed_high and _low, stretch | within ±1.0 C | +1.39 C, -1.20 C | missed (stretch rows gate nothing) |
-| resolution (stretch) | at most 0.1 C | 0.065 C | slow, model, noise estimated from .noise |
+| supply_current | at most 100 uA | @supply_current@ uA | tt, 25 C |
+| error_trimmed_high | within ±2.5 C, mean ± 3 sigma | @error_trimmed_high@ C | 30 seeds at each corner, model, swap on |
+| error_trimmed_low | within ±2.5 C, mean ± 3 sigma | @error_trimmed_low@ C | 30 seeds at each corner, model, swap on |
+| error_trimmed_high and _low, stretch | within ±1.0 C | @error_trimmed_high@ C, @error_trimmed_low@ C | met with the swap on |
+| error_untrimmed (stretch, printed) | none | @untrimmed@ C | worst of 90 samples, model |
+| resolution (stretch) | at most 0.1 C | @resolution@ C | slow, model, noise estimated from .noise |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | controller bench around the model in Icarus |
 | flow_violations | 0 | 0 | controller through the stock OpenROAD flow on sky130_fd_sc_hd |
-| flow slow setup and hold slack | at least 0 ns | 507.4 ns, 0.79 ns | 5% derate |
-| flow fast setup and hold slack | at least 0 ns | 509.0 ns, 0.22 ns | 5% derate |
-| comparator_offset (project row) | at most 10 mV | 1.73 mV | fast, worst of 20 seeds at each corner |
-| ota_gain (project row) | at least 70 dB | 74.9 dB | slow |
-| ota1_offset (project row) | within ±1.5 mV, mean ± 3 sigma | -7.1 mV | slow, 20 seeds at each corner; out of reach after three recorded attempts |
-| residue_agreement (project row) | within ±0.025 count | +0.0089 count | fast, -40 C, worst of nine |
-| fit_typical (project row) | at most 0.1 C | 0.002 C | tt, model without mismatch |
+| flow slow setup and hold slack | at least 0 ns | @flow_slow_setup@ ns, @flow_slow_hold@ ns | 5% derate; swap must settle within 50 ns of ph1 |
+| flow fast setup and hold slack | at least 0 ns | @flow_fast_setup@ ns, @flow_fast_hold@ ns | 5% derate |
+| comparator_offset (project row) | at most 10 mV | @comparator_offset@ mV | worst of 20 seeds at each corner |
+| ota_gain (project row) | at least 70 dB | @ota_gain@ dB | slow |
+| ota1_offset (project row) | within ±1.5 mV, mean ± 3 sigma | @ota1_offset@ mV | slow, 20 seeds at each corner; out of reach after three recorded attempts |
+| residue_agreement (project row) | within ±0.025 count | @residue_worst@ count | worst of nine |
+| function_fast_low_supply, residue_agreement_fast_low_supply (project rows) | at most 2 counts, within ±0.025 count | @function_fast_low_supply@ counts, @residue_agreement_fast_low_supply@ count | ff, 1.62 V, 125 C with the fast corner's passives |
+| fit_typical (project row) | at most 0.1 C | @fit_typical@ C | tt, model without mismatch |
 
-The front end's own configuration, in the same run, ended in SIGNOFF PASS: DRC clean in Magic and KLayout, LVS matched, 3344 um2, 407 fF of extracted wiring capacitance, and a settled-current ratio within 0.031 % of 7 over 20 seeds at each corner.
+The model bench prints, beside the locked rows, the same errors with the swap off and the trimmed error of the plain 4096-clock count that the product gives, over the same 30 samples. The table below gives mean - 3 sigma of the lowest and mean + 3 sigma of the highest trimmed error at each corner, and the largest untrimmed error of any sample.
+
+| Corner | Trimmed, swap on | Trimmed, swap off | Plain 4096-clock count, swap on | Untrimmed, swap on / off |
+|---|---|---|---|---|
+@MODELTABLE@
 
 The circuit bench gave the following counts in that run, with the model's count beside each and the difference of the two after the first integrator's final residue is added to each.
 
 | Corner | -40 C | 25 C | 125 C |
 |---|---|---|---|
-| tt, circuit / model (difference) | 49 / 49 (+0.0074) | 60 / 61 (+0.0066) | 78 / 79 (-0.0002) |
-| slow, circuit / model (difference) | 49 / 49 (+0.0078) | 60 / 61 (+0.0043) | 78 / 78 (-0.0024) |
-| fast, circuit / model (difference) | 49 / 49 (+0.0089) | 61 / 61 (+0.0071) | 78 / 78 (-0.0068) |
+@CIRCUITTABLE@
 
-All four planted faults are caught in that run: the bias fault (tests/faults/bias_miller_open.patch) by bias_phase_margin, the alpha-bank fault (tests/faults/alpha_unit_swapped.patch) by fit_typical with 14.3 C, the controller fault (tests/faults/ctrl_pointer_after_one.patch) by logic_bench with 28103 failures, and the layout fault (tests/faults/frontend_cascode_gate.patch) by LVS in the front end's own configuration. The duration of every bench run is in doc/bench_durations.rst.
+The front end's own configuration, in the same run, ended in SIGNOFF PASS: DRC clean in Magic and KLayout, LVS matched, 3344 um2, and a settled-current ratio within 0.031 % of 7 over 20 seeds at each corner. All four planted faults of the sign-off are caught: the bias fault by bias_phase_margin, the alpha-bank fault by fit_typical, the controller fault (tests/faults/ctrl_pointer_after_one.patch) by logic_bench, and the layout fault by LVS in the front end's own configuration. tests/test_model.py plants a fifth, tests/faults/ctrl_sequences_kept.patch, which keeps the sequences from one conversion to the next, and sees back-to-back conversions differ. The duration of every bench run is in doc/bench_durations.rst.
 
-Outside CI, at commit 4689a28, `make warmup` gave 61 for the first conversion after a 10 ms supply ramp and 61 for the settled conversion that follows it, and `make crossings` ran each block's shortest bench at five crossings (doc/crossings.rst).
+@WARMUP@
 
 ## 3 State
 
@@ -79,12 +83,12 @@ Every row and part of the specification is built: the transistor blocks at every
 | Bias core | circuits/wetherm_bias.sp | Working. Start-up with no stored state, met from 1 us and 10 ms ramps and after a brown-out. sizing/size_bias.py finds its op-amp offset above the error budget's line and its tail without headroom when hot at low supply. |
 | Front end | circuits/wetherm_frontend.sp, layout/wetherm_frontend.py | Drawn by its gdstk script in common centroid, clean in Magic and KLayout DRC, matched by LVS, and simulated extracted (capacitance only) in every bench. Its own configuration, signoff/wetherm_frontend.toml, holds the settled-current ratio to 0.1%. |
 | OTA | circuits/wetherm_ota.sp | Working, with its own bench (benches/ota.sp) for gain, offset and gm. The input offset misses the error budget after three attempts. |
-| Comparator | circuits/wetherm_comparator.sp | Working, with its own bench (offset, delay, kickback), offset over 20 seeds at every corner. |
+| Comparator | circuits/wetherm_comparator.sp | Working, with its own bench (offset, delay, kickback), offset over 20 seeds at every corner. Its latch outputs carry estimated route loads, without which the solver flipped the held latch at two points (doc/design_notes.rst 1.61, 1.63). |
 | Phases | circuits/wetherm_phases.sp | Working, with ph1c 3 ns after ph1 at tt and positive gaps at every corner and crossing. |
-| Modulator | circuits/wetherm_modulator.sp | Working. alpha = 13 units of 50 fF, loop proven alone (benches/loop.sp) and in the whole circuit. |
-| Analog top | circuits/wetherm_analog.sp | Wiring of the blocks above, with sel tied to bs. |
-| Controller | rtl/wetherm_ctrl.sv | Working in the whole circuit through d_cosim, with a self-checking bench around the model and a reset test (rtl/wetherm_ctrl_tb.sv, rtl/wetherm_ctrl_reset_tb.sv, benches/logic.py), and routed by the stock OpenROAD flow (flow/, benches/flow.py). |
-| Model | model/ | Real-number model (model/wetherm_model.sv) fed by block runs at the corner and sample (model/blocks.py, model/decks/), with its bench (benches/model.py) and tests. |
+| Modulator | circuits/wetherm_modulator.sp | Working. alpha = 13 units of 50 fF, loop proven alone (benches/loop.sp) and in the whole circuit. In swap state 1 kit multiplexers exchange the alpha bank's levels and the VBE bank takes VBE_L. |
+| Analog top | circuits/wetherm_analog.sp | Wiring of the blocks above, with sel tied to bs and the swap line to the modulator. |
+| Controller | rtl/wetherm_ctrl.sv | Working in the whole circuit through d_cosim, with the PNP swap (swap_en latched when a conversion starts, the sequences returned there), with a self-checking bench around the model and a reset test (rtl/wetherm_ctrl_tb.sv, rtl/wetherm_ctrl_reset_tb.sv, benches/logic.py), and routed by the stock OpenROAD flow (flow/, benches/flow.py). |
+| Model | model/ | Real-number model (model/wetherm_model.sv) fed by block runs at the corner and sample (model/blocks.py, model/decks/), with the emitters of all sixteen DEM patterns from one front-end run, its bench (benches/model.py) with the swap on and off, and tests that include back-to-back conversions from an unaligned state. |
 | Decoder | wetherm/ | Count or bitstream to μ and temperature, with tests. Its polynomial is fitted to the bias core and extracted front end at tt by `make fit`. |
 | Sizing | sizing/ | gm/ID tables and a sizing script for every block, each checked against its netlist. |
 
