@@ -616,7 +616,8 @@ The open points below come from the CI run of ddf2357, and each is also listed i
 - At ff, 1.62 V and 125 C the OTA's gain averaged over +/-0.4 V of swing is 69.6 dB (1.33).
 - After a 1 us supply ramp the second integrator's summing node is still 50 mV above vcm_in 30 us later at tt, because it moves only through C_s2 against the gate of the 168/1 pair, so the first counted clocks start before it settles.
 - The circuit bench took 7.9 to 10.4 minutes a run in the CI run of ddf2357, with the other runs sharing the machine, against the 3 CPU minutes of the plan. Every time-step setting that would bring it there flips the comparator's latch in reset (1.56).
-- The stretch bound of ±1.0 C on the trimmed error is missed, from the PNP mismatch of 1.47.
+- The stretch bound of ±1.0 C on the trimmed error was missed, from the PNP mismatch of 1.47. With the PNP swap on it is met at every corner (1.60, and the CI run on a clean clone of e23592a).
+- On KLU the solver flipped the comparator's held latch in reset at two points of the swap deck, mended by route loads on bs and bs_b but not explained (1.61, 1.63, 1.64).
 
 3 Corners, crossings and power-up
 =================================

@@ -200,7 +200,7 @@ The plan's section 8 was reviewed before the modes were built, and the CI job an
      - `make warmup` stopped at once: its second run's .ic on KLU gave "KLU mode cannot create a new element"
      - medium
      - The second run leaves out the nets that a voltage source or a controller bridge sets (design notes 1.62)
-     - @H3@
+     - `make warmup` at commit e23592a with the swap on: first conversion 60 (ideal count 60.592) against the settled 61 (ideal count 60.588), within one count
    * - H5
      - At ff, 1.62 V and 125 C the solver flipped the comparator's latch in reset and the whole circuit stopped
      - high

@@ -29,7 +29,7 @@ The sensor's modes are controller inputs, latched when a conversion starts and r
 
 ## 2 Results
 
-The figures below come from `.ci/run` on a clean clone of commit e23592a on 2026-12-24, with an empty HOME. That run ended in @VERDICT@, with OTA1's offset, a project row that three recorded attempts show out of reach (doc/records), as its only failing item. It took @WALL@ minutes of wall time and @CPU@ CPU minutes on 8 cores, against the plan's 150, with a `make warmup` run sharing the machine for its first @SHARED@ minutes (doc/bench_durations.rst). The front end is simulated from its extracted layout (capacitance only) in every bench, the other blocks are schematics with estimated wire loads, and the accuracy rows come from the real-number model fed by block simulations at each corner and sample. The PNP swap is on in the circuit bench and the model. The datasheet (doc/datasheet.rst) gives every row with its view.
+The figures below come from `.ci/run` on a clean clone of commit e23592a on 2026-12-24, with an empty HOME. That run ended in @VERDICT@, with OTA1's offset, a project row that three recorded attempts show out of reach (doc/records), as its only failing item. It took @WALL@ minutes of wall time and @CPU@ CPU minutes on 8 cores, against the plan's 150, with `make warmup`, part of `make crossings` and a fresh-clone `make conversion` sharing the machine, which inflates CPU time on shared cores (doc/bench_durations.rst). The front end is simulated from its extracted layout (capacitance only) in every bench, the other blocks are schematics with estimated wire loads, and the accuracy rows come from the real-number model fed by block simulations at each corner and sample. The PNP swap is on in the circuit bench and the model. The datasheet (doc/datasheet.rst) gives every row with its view.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -72,7 +72,7 @@ The circuit bench gave the following counts in that run, with the model's count 
 
 The front end's own configuration, in the same run, ended in SIGNOFF PASS: DRC clean in Magic and KLayout, LVS matched, 3344 um2, and a settled-current ratio within 0.031 % of 7 over 20 seeds at each corner. All four planted faults of the sign-off are caught: the bias fault by bias_phase_margin, the alpha-bank fault by fit_typical, the controller fault (tests/faults/ctrl_pointer_after_one.patch) by logic_bench, and the layout fault by LVS in the front end's own configuration. tests/test_model.py plants a fifth, tests/faults/ctrl_sequences_kept.patch, which keeps the sequences from one conversion to the next, and sees back-to-back conversions differ. The duration of every bench run is in doc/bench_durations.rst.
 
-@WARMUP@
+Outside CI, at commit e23592a, `make warmup` gave 60 for the first conversion after a 10 ms supply ramp (ideal count 60.592) and 61 for the settled conversion that follows it (ideal count 60.588), within the one count allowed, with the swap on and no pointer or swap error. `make crossings` was not run through at that commit: its runs shared the machine with the CI run and were stopped so that the CI run could finish, and doc/crossings.rst still gives the run of commit 4689a28. The crossing ff, 1.62 V, 125 C that stopped the whole circuit is held in CI by the two project rows above, with the fast corner's passives.
 
 ## 3 State
 
