@@ -185,17 +185,17 @@ The plan's section 8 was reviewed before the modes were built, and the CI job an
      - The DEM pointer and the swap state were not returned when a conversion starts, so a conversion that followed another started its sequences where the last one left them
      - high
      - At CLEAR the controller returns the DEM pointer, the DEM-cycle counter and the swap state to their first values (rtl/wetherm_ctrl.sv)
-     - logic_bench checks the states at every CLEAR, with a conversion whose forced decisions leave the sequences unaligned (0 failures, @CI@); tests/test_model.py runs four back-to-back model conversions, the first ending 29 zeros into the 32 of the swap sequence, and all four read the same, while the planted sequence fault (tests/faults/ctrl_sequences_kept.patch) makes them differ (passes); the circuit bench fails on a swap state out of sequence from the first clock (swap_errors, 0 at every point of @CI@)
+     - logic_bench checks the states at every CLEAR, with a conversion whose forced decisions leave the sequences unaligned (0 failures, the CI run on a clean clone of e23592a); tests/test_model.py runs four back-to-back model conversions, the first ending 29 zeros into the 32 of the swap sequence, and all four read the same, while the planted sequence fault (tests/faults/ctrl_sequences_kept.patch) makes them differ (passes); the circuit bench fails on a swap state out of sequence from the first clock (swap_errors, 0 at every point of the CI run on a clean clone of e23592a)
    * - B3
      - A mode changed between conversions, or in the middle of one, would be read with a trim made in another set of modes
      - medium
      - swap_en is latched at CLEAR and reported as count_swap beside the count; the decoder's one trim per set of modes is pending (b3_decoder_modes)
-     - logic_bench changes swap_en in the middle of a conversion, both ways, and checks that it takes effect at the next CLEAR and that count_swap reports it (0 failures, @CI@); the decoder's refusal of a code whose set of modes has no trim is not built yet
+     - logic_bench changes swap_en in the middle of a conversion, both ways, and checks that it takes effect at the next CLEAR and that count_swap reports it (0 failures, the CI run on a clean clone of e23592a); the decoder's refusal of a code whose set of modes has no trim is not built yet
    * - G3
      - The accuracy rows read a residue-corrected 1024-clock count, which the product cannot read
      - medium
      - The model bench also prints the trimmed error of the plain 4096-clock count (plain_trimmed_max_c, plain_trimmed_min_c)
-     - @G3@
+     - The model bench's plain 4096-clock count with the swap on, trimmed at 25 C, over 30 samples at each corner of the CI run on a clean clone of e23592a: tt -0.38 / +0.38 C; slow -0.58 / +0.41 C; fast -0.38 / +0.53 C (mean - 3 sigma of the lowest and mean + 3 sigma of the highest error)
    * - H3
      - `make warmup` stopped at once: its second run's .ic on KLU gave "KLU mode cannot create a new element"
      - medium
@@ -205,4 +205,4 @@ The plan's section 8 was reviewed before the modes were built, and the CI job an
      - At ff, 1.62 V and 125 C the solver flipped the comparator's latch in reset and the whole circuit stopped
      - high
      - Wire loads on bs (15 fF, its route to the selection gates) and on both latch outputs (design notes 1.61), and 15 fF more on bs_b after the same stop at tt and -40 C (1.63, 1.64); project rows function_fast_low_supply and residue_agreement_fast_low_supply at ff, 1.62 V, 125 C with the fast corner's passives
-     - @H5@
+     - The CI run on a clean clone of e23592a: the nine points hold their figures (count errors at most 0.65 count, residue differences at most 0.0099 count), and function_fast_low_supply reads 0.45 count with residue_agreement_fast_low_supply +0.0105 count; `make crossings` was not run through at that commit (listed in signoff/pending as crossings_table)

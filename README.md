@@ -29,46 +29,50 @@ The sensor's modes are controller inputs, latched when a conversion starts and r
 
 ## 2 Results
 
-The figures below come from `.ci/run` on a clean clone of commit e23592a on 2026-12-24, with an empty HOME. That run ended in @VERDICT@, with OTA1's offset, a project row that three recorded attempts show out of reach (doc/records), as its only failing item. It took @WALL@ minutes of wall time and @CPU@ CPU minutes on 8 cores, against the plan's 150, with `make warmup`, part of `make crossings` and a fresh-clone `make conversion` sharing the machine, which inflates CPU time on shared cores (doc/bench_durations.rst). The front end is simulated from its extracted layout (capacitance only) in every bench, the other blocks are schematics with estimated wire loads, and the accuracy rows come from the real-number model fed by block simulations at each corner and sample. The PNP swap is on in the circuit bench and the model. The datasheet (doc/datasheet.rst) gives every row with its view.
+The figures below come from `.ci/run` on a clean clone of commit e23592a on 2026-12-24, with an empty HOME. That run ended in SIGNOFF OPEN, with OTA1's offset, a project row that three recorded attempts show out of reach (doc/records), as its only failing item. It took 38 minutes of wall time and 170.1 CPU minutes on 8 cores, against the plan's 150, with `make warmup`, part of `make crossings` and a fresh-clone `make conversion` sharing the machine, which inflates CPU time on shared cores (doc/bench_durations.rst). The front end is simulated from its extracted layout (capacitance only) in every bench, the other blocks are schematics with estimated wire loads, and the accuracy rows come from the real-number model fed by block simulations at each corner and sample. The PNP swap is on in the circuit bench and the model. The datasheet (doc/datasheet.rst) gives every row with its view.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| dem_ratio | at most 0.1 % | @dem_ratio@ % | slow, extracted front end, worst of 40 seeds at each corner, the worse of the one-hot and one-cold patterns |
-| swap_settling (project row) | at most 490 ns | @swap_settling@ ns | slow, the emitter that falls to I_B at a swap, 40 seeds at each corner |
-| bias_phase_margin | at least 55 deg | @bias_phase_margin@ deg | fast |
-| bias_startup | at most 20 us | @bias_startup@ us | slow |
-| int1_settling | at most 400 ns | @int1_settling@ ns | slow |
-| function_typical | at most 2 counts | @function_typical@ counts | tt, 25 C |
-| function_corners | at most 2 counts | @function_corners@ counts | tt, 125 C, worst of nine |
+| dem_ratio | at most 0.1 % | 0.082 % | slow, extracted front end, worst of 40 seeds at each corner, the worse of the one-hot and one-cold patterns |
+| swap_settling (project row) | at most 490 ns | 175 ns | slow, the emitter that falls to I_B at a swap, 40 seeds at each corner |
+| bias_phase_margin | at least 55 deg | 67.3 deg | fast |
+| bias_startup | at most 20 us | 5.1 us | slow |
+| int1_settling | at most 400 ns | 346 ns | slow |
+| function_typical | at most 2 counts | 0.59 counts | tt, 25 C |
+| function_corners | at most 2 counts | 0.65 counts | tt, 125 C, worst of nine |
 | agreement | at most 2 counts | 1 count | tt and slow, worst of nine |
-| supply_current | at most 100 uA | @supply_current@ uA | tt, 25 C |
-| error_trimmed_high | within ±2.5 C, mean ± 3 sigma | @error_trimmed_high@ C | 30 seeds at each corner, model, swap on |
-| error_trimmed_low | within ±2.5 C, mean ± 3 sigma | @error_trimmed_low@ C | 30 seeds at each corner, model, swap on |
-| error_trimmed_high and _low, stretch | within ±1.0 C | @error_trimmed_high@ C, @error_trimmed_low@ C | met with the swap on |
-| error_untrimmed (stretch, printed) | none | @untrimmed@ C | worst of 90 samples, model |
-| resolution (stretch) | at most 0.1 C | @resolution@ C | slow, model, noise estimated from .noise |
+| supply_current | at most 100 uA | 77.9 uA | tt, 25 C |
+| error_trimmed_high | within ±2.5 C, mean ± 3 sigma | +0.43 C | 30 seeds at each corner, model, swap on |
+| error_trimmed_low | within ±2.5 C, mean ± 3 sigma | -0.54 C | 30 seeds at each corner, model, swap on |
+| error_trimmed_high and _low, stretch | within ±1.0 C | +0.43 C, -0.54 C | met with the swap on |
+| error_untrimmed (stretch, printed) | none | 12.9 C | worst of 90 samples, model |
+| resolution (stretch) | at most 0.1 C | 0.065 C | slow, model, noise estimated from .noise |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | controller bench around the model in Icarus |
 | flow_violations | 0 | 0 | controller through the stock OpenROAD flow on sky130_fd_sc_hd |
-| flow slow setup and hold slack | at least 0 ns | @flow_slow_setup@ ns, @flow_slow_hold@ ns | 5% derate; swap must settle within 50 ns of ph1 |
-| flow fast setup and hold slack | at least 0 ns | @flow_fast_setup@ ns, @flow_fast_hold@ ns | 5% derate |
-| comparator_offset (project row) | at most 10 mV | @comparator_offset@ mV | worst of 20 seeds at each corner |
-| ota_gain (project row) | at least 70 dB | @ota_gain@ dB | slow |
-| ota1_offset (project row) | within ±1.5 mV, mean ± 3 sigma | @ota1_offset@ mV | slow, 20 seeds at each corner; out of reach after three recorded attempts |
-| residue_agreement (project row) | within ±0.025 count | @residue_worst@ count | worst of nine |
-| function_fast_low_supply, residue_agreement_fast_low_supply (project rows) | at most 2 counts, within ±0.025 count | @function_fast_low_supply@ counts, @residue_agreement_fast_low_supply@ count | ff, 1.62 V, 125 C with the fast corner's passives |
-| fit_typical (project row) | at most 0.1 C | @fit_typical@ C | tt, model without mismatch |
+| flow slow setup and hold slack | at least 0 ns | 47.8 ns, 0.77 ns | 5% derate; swap must settle within 50 ns of ph1 |
+| flow fast setup and hold slack | at least 0 ns | 49.1 ns, 0.21 ns | 5% derate |
+| comparator_offset (project row) | at most 10 mV | 1.73 mV | worst of 20 seeds at each corner |
+| ota_gain (project row) | at least 70 dB | 74.9 dB | slow |
+| ota1_offset (project row) | within ±1.5 mV, mean ± 3 sigma | -7.1 mV | slow, 20 seeds at each corner; out of reach after three recorded attempts |
+| residue_agreement (project row) | within ±0.025 count | +0.0099 count | worst of nine |
+| function_fast_low_supply, residue_agreement_fast_low_supply (project rows) | at most 2 counts, within ±0.025 count | 0.45 counts, +0.0105 count | ff, 1.62 V, 125 C with the fast corner's passives |
+| fit_typical (project row) | at most 0.1 C | 0.002 C | tt, model without mismatch |
 
 The model bench prints, beside the locked rows, the same errors with the swap off and the trimmed error of the plain 4096-clock count that the product gives, over the same 30 samples. The table below gives mean - 3 sigma of the lowest and mean + 3 sigma of the highest trimmed error at each corner, and the largest untrimmed error of any sample.
 
 | Corner | Trimmed, swap on | Trimmed, swap off | Plain 4096-clock count, swap on | Untrimmed, swap on / off |
 |---|---|---|---|---|
-@MODELTABLE@
+| tt | -0.28 / +0.20 C | -1.10 / +1.16 C | -0.38 / +0.38 C | 10.2 / 10.0 C |
+| slow | -0.54 / +0.27 C | -1.20 / +1.05 C | -0.58 / +0.41 C | 12.9 / 12.9 C |
+| fast | -0.23 / +0.43 C | -1.16 / +1.39 C | -0.38 / +0.53 C | 8.5 / 8.8 C |
 
 The circuit bench gave the following counts in that run, with the model's count beside each and the difference of the two after the first integrator's final residue is added to each.
 
 | Corner | -40 C | 25 C | 125 C |
 |---|---|---|---|
-@CIRCUITTABLE@
+| tt, circuit / model (difference) | 49 / 49 (+0.0089) | 60 / 61 (+0.0068) | 79 / 79 (+0.0042) |
+| slow, circuit / model (difference) | 49 / 49 (+0.0088) | 60 / 61 (+0.0039) | 78 / 78 (+0.0013) |
+| fast, circuit / model (difference) | 49 / 49 (+0.0099) | 61 / 61 (+0.0077) | 78 / 78 (+0.0081) |
 
 The front end's own configuration, in the same run, ended in SIGNOFF PASS: DRC clean in Magic and KLayout, LVS matched, 3344 um2, and a settled-current ratio within 0.031 % of 7 over 20 seeds at each corner. All four planted faults of the sign-off are caught: the bias fault by bias_phase_margin, the alpha-bank fault by fit_typical, the controller fault (tests/faults/ctrl_pointer_after_one.patch) by logic_bench, and the layout fault by LVS in the front end's own configuration. tests/test_model.py plants a fifth, tests/faults/ctrl_sequences_kept.patch, which keeps the sequences from one conversion to the next, and sees back-to-back conversions differ. The duration of every bench run is in doc/bench_durations.rst.
 
