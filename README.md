@@ -118,14 +118,14 @@ On a fresh machine with the kit and tools installed, the main job, one 128-clock
 
     make conversion
 
-As the first command in a fresh clone it builds the layout and installs the Python packages that it needs. It ran for 6 minutes of wall time (6.1 CPU minutes, with two other circuit runs sharing the machine) in a fresh clone of commit 69c49ff with an empty HOME, and printed the following. A 128-clock count moves in steps of about 5.5 C, so the plain count reads a few degrees off. The circuit bench also reads the first integrator's final residue, which the product cannot read, and the count plus that residue gives the reading that the charge balance sets.
+As the first command in a fresh clone it builds the layout and installs the Python packages that it needs. It ran in a fresh clone of commit 2f68a3f with an empty HOME (8.1 CPU minutes for the circuit run, with the CI run sharing the machine), and printed the following. A 128-clock count moves in steps of about 5.5 C, so the plain count reads a few degrees off. The circuit bench also reads the first integrator's final residue, which the product cannot read, and the count plus that residue gives the reading that the charge balance sets.
 
 ```
 count       = 60 of 128
 mu          = 0.468750
 temperature = 21.75 C from the count, in steps of 5.53 C a count
-residue     = +0.5948 count, the first integrator's final state
-corrected   = 60.5948 of 128, 25.04 C
+residue     = +0.5950 count, the first integrator's final state
+corrected   = 60.5950 of 128, 25.04 C
 model       = 61 of 128, corrected 60.5882
 expected    = 60.5882 of 128 at 25 C by the decoder's fit
 ```
