@@ -228,7 +228,7 @@ The sensor's modes are listed below. Each is a controller input that is latched 
      - on
      - Q_L and Q_R exchange roles over the DEM cycles, so their mismatch cancels to first order
 
-With the swap on, the swap state follows 0, 1, 1, 0 over four DEM cycles and changes only where the pointer completes its eight steps. In swap state 1 the controller drives the DEM lines one-cold, so source k feeds Q_R and the other seven feed Q_L. The modulator then exchanges the α bank's ph1 and ph2 levels (VBE_L in ph1, VBE_R in ph2), takes VBE from VBE_L, and holds an unselected α bank at VBE_L. swap moves with dem after ph1 rises and before ph1s, when every input-plate switch is open, so no input plate moves while ph2 is high. Q_R, which falls from 7·I_B to I_B at a swap, settles to 25 µV within 175 ns at slow (dem bench, 40 samples), well inside ph1. When a conversion starts, the pointer, the swap state and the DEM-cycle counter return to their first values, so every conversion runs the same sequences.
+With the swap on, the swap state follows 0, 1, 1, 0 over four DEM cycles and changes only where the pointer completes its eight steps. In swap state 1 the controller drives the DEM lines one-cold, so source k feeds Q_R and the other seven feed Q_L. The modulator then exchanges the α bank's ph1 and ph2 levels (VBE_L in ph1, VBE_R in ph2), takes VBE from VBE_L, and holds an unselected α bank at VBE_L. swap moves with dem after ph1 rises and before ph1s, when every input-plate switch is open, so no input plate moves while ph2 is high. Q_R, which falls from 7·I_B to I_B at a swap, settles to 25 µV within 175 ns at slow (swap_settling, 40 samples, the CI run of e23592a), well inside ph1. When a conversion starts, the pointer, the swap state and the DEM-cycle counter return to their first values, so every conversion runs the same sequences.
 
 The temperature is read as
 
@@ -241,7 +241,7 @@ where OFFSET is the reading at 25 C less 25. A bitstream file can be given in pl
 5 Electrical characteristics
 ============================
 
-The table below gives every row of the specification and of the project, with the worst figure over the corners, temperatures and mismatch samples that the row names. The view says whether the figure comes from the real-number model, the schematic or the extracted front end. Every figure comes from `.ci/run` on a clean clone of commit ddf2357 on 2026-12-23, with an empty HOME. The front end is simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. The table is written from that run's sign-off reports by scripts/datasheet_table.py.
+The table below gives every row of the specification and of the project, with the worst figure over the corners, temperatures and mismatch samples that the row names. The view says whether the figure comes from the real-number model, the schematic or the extracted front end. Every figure comes from `.ci/run` on a clean clone of commit e23592a on 2026-12-24, with an empty HOME, with the PNP swap on. The front end is simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. The table is written from that run's sign-off reports by scripts/datasheet_table.py.
 
 .. include:: datasheet_rows.rst
 
@@ -257,36 +257,36 @@ The circuit bench runs the whole sensor for 128 clocks at each corner and temper
    * - tt, circuit / model count
      - 49 / 49
      - 60 / 61
-     - 78 / 79
+     - 79 / 79
    * - tt, residue-corrected difference
-     - +0.0077
-     - +0.0067
-     - -0.0003
+     - +0.0089
+     - +0.0068
+     - +0.0042
    * - slow, circuit / model count
      - 49 / 49
      - 60 / 61
      - 78 / 78
    * - slow, residue-corrected difference
-     - +0.0081
-     - +0.0032
-     - -0.0040
+     - +0.0088
+     - +0.0039
+     - +0.0013
    * - fast, circuit / model count
      - 49 / 49
      - 61 / 61
      - 78 / 78
    * - fast, residue-corrected difference
-     - +0.0086
-     - +0.0073
-     - -0.0074
+     - +0.0099
+     - +0.0077
+     - +0.0081
 
-The residue-corrected difference changes from its 25 C value by at most 0.015 count (fast, 125 C), about 0.1 C. The supply current over a conversion is 77.9 µA at tt and 25 C, where the specification states it, and 51.4 to 123.5 µA over the other corners and temperatures, because every bias follows the PTAT I_B.
+The residue-corrected difference changes from its 25 C value by at most 0.0026 count (slow, 125 C against 25 C), and the row at ff, 1.62 V and 125 C reads +0.0105 count. The supply current over a conversion is 77.9 µA at tt and 25 C, where the specification states it, and 51.4 to 123.6 µA over the other corners and temperatures, because every bias follows the PTAT I_B.
 
-The model rows use a 1024-clock conversion at every 5 C from -40 to 125 C, with the count corrected by the first integrator's residue, and a trim of the offset at 25 C. At tt without mismatch the untrimmed error is 0.002 C, because the decoder is fitted to the same bias core and front end. The resolution, 0.049 to 0.075 C rms over the corners, is an estimate: the noise of the front end and OTA1 is taken from .noise and injected as seeded random values in the model, and quantisation dominates it.
+The model rows use a 1024-clock conversion at every 5 C from -40 to 125 C with the swap on, with the count corrected by the first integrator's residue, and a trim of the offset at 25 C. The plain 4096-clock count that the product gives reads -0.58 to +0.53 C after the same trim (mean ± 3σ, slow and fast), and with the swap off the residue-corrected error reaches -1.20 to +1.39 C. At tt without mismatch the untrimmed error is 0.002 C, because the decoder is fitted to the same bias core and front end. The resolution, 0.049 to 0.075 C rms over the corners, is an estimate: the noise of the front end and OTA1 is taken from .noise and injected as seeded random values in the model, and quantisation dominates it.
 
 6 Typical curves
 ================
 
-The curves below come from the CI run of ddf2357. Figure 1 gives μ and the trimmed error against temperature at each corner, as the mean and the mean ± 3σ over 30 mismatch samples of the model (scripts/plot_datasheet.py). The trim removes the error at 25 C, and the spread that remains grows away from it, mostly from the mismatch of Q_L against Q_R, which the kit gives a temperature exponent of its own.
+The curves below come from the CI run of e23592a. Figure 1 gives μ and the trimmed error against temperature at each corner, as the mean and the mean ± 3σ over 30 mismatch samples of the model with the swap on (scripts/plot_datasheet.py). The trim removes the error at 25 C, and the PNP swap removes most of the spread that grew away from it, from the mismatch of Q_L against Q_R.
 
 .. figure:: datasheet_error.png
 
@@ -324,10 +324,9 @@ MIM capacitors set α
 8 Limitations
 =============
 
-The following figures miss their targets in the CI run of ddf2357. The stretch bound gates nothing, and the others stand in signoff/pending.
+The following figures miss their targets in the CI run of e23592a, and each stands in signoff/pending.
 
 - OTA1's input offset, as mean ± 3σ over 20 samples, reaches -7.1 mV at slow against the error budget's ±1.5 mV. Three recorded attempts showed it out of reach with pfet_01v8_lvt input devices that the first integrator can drive. The offset charge is the same in every clock, so the trim takes it, and the trimmed-error rows are met with it.
-- The stretch bound of ±1.0 C on the trimmed error is missed: mean ± 3σ reaches +1.39 C at fast and -1.20 C at slow. The spread comes from the mismatch of Q_L against Q_R, which the kit ties to the temperature exponent, so the one-point trim cannot remove it. Swapping the roles of Q_L and Q_R in a second DEM level, or repeated PNP units per branch in common centroid, would remove it.
 - The bias op-amp's offset, referred by sizing/size_bias.py, is worth about 0.4 C at 3σ against 0.2 C in the error budget, and its tail has no headroom left at ss, 1.62 V and 125 C.
 - OTA1 and OTA2 each draw about 30 µA at tt and 25 C, against budgets of 20 and 10 µA, and the supply current reaches 123.5 µA at fast and 125 C.
 - At ff, 1.62 V and 125 C the OTA's gain averaged over ±0.4 V of swing is 69.6 dB against the 70 dB target.
