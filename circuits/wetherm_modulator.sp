@@ -223,7 +223,7 @@ XCMP   VDD VSS ph1c x2p x2n bs bs_b wetherm_comparator
 
 CWLAP  lap    VSS   40f
 CWLAN  lan    VSS   40f
-CWLRP  lrp    VSS   8f
+CWLRP  lrp    VSS   8f    $ a third switch, to VBE_L, on each VBE-bank plate
 CWLRN  lrn    VSS   8f
 CWTP   tp     VSS   20f
 CWTN   tn     VSS   20f
@@ -240,6 +240,6 @@ CWS2N  s2n    VSS   3f
 CWX2P  x2p    VSS   5f
 CWX2N  x2n    VSS   5f
 CWSEL  sel    VSS   15f   $ bs from the comparator to the selection gates of both banks, about 150 um
-CWSW   swap   VSS   5f
+CWSW   swap   VSS   5f    $ swap to the multiplexers and its inverter
 
 .ends wetherm_modulator
