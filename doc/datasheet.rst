@@ -228,7 +228,7 @@ The sensor's modes are listed below. Each is a controller input that is latched 
      - on
      - Q_L and Q_R exchange roles over the DEM cycles, so their mismatch cancels to first order
 
-With the swap on, the swap state follows 0, 1, 1, 0 over four DEM cycles and changes only where the pointer completes its eight steps. In swap state 1 the controller drives the DEM lines one-cold, so source k feeds Q_R and the other seven feed Q_L. The modulator then exchanges the α bank's ph1 and ph2 levels (VBE_L in ph1, VBE_R in ph2), takes VBE from VBE_L, and holds an unselected α bank at VBE_L. swap moves with dem after ph1 rises and before ph1s, when every input-plate switch is open, so no input plate moves while ph2 is high. Q_R, which falls from 7·I_B to I_B at a swap, settles to 25 µV within 175 ns at slow (swap_settling, 40 samples, the CI run of e23592a), well inside ph1. When a conversion starts, the pointer, the swap state and the DEM-cycle counter return to their first values, so every conversion runs the same sequences.
+With the swap on, the swap state follows 0, 1, 1, 0 over four DEM cycles and changes only where the pointer completes its eight steps. In swap state 1 the controller drives the DEM lines one-cold, so source k feeds Q_R and the other seven feed Q_L. The modulator then exchanges the α bank's ph1 and ph2 levels (VBE_L in ph1, VBE_R in ph2), takes VBE from VBE_L, and holds an unselected α bank at VBE_L. swap moves with dem after ph1 rises and before ph1s, when every input-plate switch is open, so no input plate moves while ph2 is high. Q_R, which falls from 7·I_B to I_B at a swap, settles to 25 µV within 175 ns at slow (swap_settling, 40 samples, the CI run of 720db56), well inside ph1. When a conversion starts, the pointer, the swap state and the DEM-cycle counter return to their first values, so every conversion runs the same sequences.
 
 The temperature is read as
 
@@ -241,7 +241,7 @@ where OFFSET is the reading at 25 C less 25. A bitstream file can be given in pl
 5 Electrical characteristics
 ============================
 
-The table below gives every row of the specification and of the project, with the worst figure over the corners, temperatures and mismatch samples that the row names. The view says whether the figure comes from the real-number model, the schematic or the extracted front end. Every figure comes from `.ci/run` on a clean clone of commit e23592a on 2026-12-24, with an empty HOME, with the PNP swap on. The front end is simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. The table is written from that run's sign-off reports by scripts/datasheet_table.py.
+The table below gives every row of the specification and of the project, with the worst figure over the corners, temperatures and mismatch samples that the row names. The view says whether the figure comes from the real-number model, the schematic or the extracted front end. Every figure comes from `.ci/run` on a clean clone of commit 720db56 on 2026-12-24, with an empty HOME, with the PNP swap on. The front end is simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. The table is written from that run's sign-off reports by scripts/datasheet_table.py.
 
 .. include:: datasheet_rows.rst
 
@@ -286,7 +286,7 @@ The model rows use a 1024-clock conversion at every 5 C from -40 to 125 C with t
 6 Typical curves
 ================
 
-The curves below come from the CI run of e23592a. Figure 1 gives μ and the trimmed error against temperature at each corner, as the mean and the mean ± 3σ over 30 mismatch samples of the model with the swap on (scripts/plot_datasheet.py). The trim removes the error at 25 C, and the PNP swap removes most of the spread that grew away from it, from the mismatch of Q_L against Q_R.
+The curves below come from the CI run of 720db56. Figure 1 gives μ and the trimmed error against temperature at each corner, as the mean and the mean ± 3σ over 30 mismatch samples of the model with the swap on (scripts/plot_datasheet.py). The trim removes the error at 25 C, and the PNP swap removes most of the spread that grew away from it, from the mismatch of Q_L against Q_R.
 
 .. figure:: datasheet_error.png
 
@@ -324,7 +324,7 @@ MIM capacitors set α
 8 Limitations
 =============
 
-The following figures miss their targets in the CI run of e23592a, and each stands in signoff/pending.
+The following figures miss their targets in the CI run of 720db56, and each stands in signoff/pending.
 
 - OTA1's input offset, as mean ± 3σ over 20 samples, reaches -7.1 mV at slow against the error budget's ±1.5 mV. Three recorded attempts showed it out of reach with pfet_01v8_lvt input devices that the first integrator can drive. The offset charge is the same in every clock, so the trim takes it, and the trimmed-error rows are met with it.
 - The bias op-amp's offset, referred by sizing/size_bias.py, is worth about 0.4 C at 3σ against 0.2 C in the error budget, and its tail has no headroom left at ss, 1.62 V and 125 C.
