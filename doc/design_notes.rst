@@ -624,9 +624,9 @@ The open points below come from the CI run of ddf2357, and each is also listed i
 
 Every transistor row of the specification holds at tt, slow and fast in the CI run of 4689a28, with the front end extracted, and none needed a repair at the corners alone. The repairs of 1.29 and 1.33 came from the OTA's own bench over seeds and at the crossings.
 
-Each block's shortest bench was run once at five crossings by `make crossings` (doc/crossings.rst): ss at 1.62 V and -40 C, ff at 1.62 V and 125 C, ss at 1.62 V and 125 C with res and cap high, ss at 1.62 V and -40 C with res and cap low, and ff at 1.98 V and 125 C with res and cap high. At commit f31f4f3 the OTA's gain at the two hot, low-supply crossings was the only miss, mended as 1.33 describes. At commit 4689a28 every figure is within its bound.
+Each block's shortest bench was run once at five crossings by `make crossings` (doc/crossings.rst): ss at 1.62 V and -40 C, ff at 1.62 V and 125 C, ss at 1.62 V and 125 C with res and cap high, ss at 1.62 V and -40 C with res and cap low, and ff at 1.98 V and 125 C with res and cap high. At commit f31f4f3 the OTA's gain at the two hot, low-supply crossings was the only miss, mended as 1.33 describes. At commit 4689a28 every figure is within its bound. At 1a8c56e the whole circuit stopped at ff, 1.62 V and 125 C (1.61). At commit 720db56, with the PNP swap and the latch's route loads, every figure is within its bound again: the circuit bench's count errors are 0.28 to 0.37 count and its residue differences +0.0013 to +0.0208 count at the five crossings. That run's signoff sim exits 1 at ff, 1.62 V and 125 C because it judges the supply-current row there, in place of tt and 25 C, and reads 102.1 uA against its 100 uA.
 
-`make warmup` ramps the supply over 10 ms with the controller in reset, releases reset 2.25 us after the ramp with start high, and compares the first conversion with the settled one that follows. At commit 4689a28 both counted 61 at tt and 25 C, with their ideal counts 0.008 count apart, against the 1 count allowed.
+`make warmup` ramps the supply over 10 ms with the controller in reset, releases reset 2.25 us after the ramp with start high, and compares the first conversion with the settled one that follows. At commit 4689a28 both counted 61 at tt and 25 C, with their ideal counts 0.008 count apart, against the 1 count allowed. At commit e23592a, with the PNP swap on, the first counted 60 (ideal count 60.592) and the settled one 61 (ideal count 60.588) (1.62).
 
 4 Planted faults
 ================

@@ -205,4 +205,4 @@ The plan's section 8 was reviewed before the modes were built, and the CI job an
      - At ff, 1.62 V and 125 C the solver flipped the comparator's latch in reset and the whole circuit stopped
      - high
      - Wire loads on bs (15 fF, its route to the selection gates) and on both latch outputs (design notes 1.61), and 15 fF more on bs_b after the same stop at tt and -40 C (1.63, 1.64); project rows function_fast_low_supply and residue_agreement_fast_low_supply at ff, 1.62 V, 125 C with the fast corner's passives
-     - The CI run on a clean clone of e23592a: the nine points hold their figures (count errors at most 0.65 count, residue differences at most 0.0099 count), and function_fast_low_supply reads 0.45 count with residue_agreement_fast_low_supply +0.0105 count; `make crossings` was not run through at that commit (listed in signoff/pending as crossings_table)
+     - The CI run on a clean clone of e23592a: the nine points hold their figures (count errors at most 0.65 count, residue differences at most 0.0099 count), and function_fast_low_supply reads 0.45 count with residue_agreement_fast_low_supply +0.0105 count (the CI run of 720db56 gave the same figures); `make crossings` at commit 720db56 ran through with every figure within its bound, ff, 1.62 V, 125 C with typical passives reading 0.37 count and +0.0110 count (doc/crossings.rst)

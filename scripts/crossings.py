@@ -85,6 +85,15 @@ def figures(corner, bench):
     return values
 
 
+def missed_rows(corner, bench):
+    """Rows that signoff sim printed as missed, from the run's log."""
+    log = OUT / corner / f"{bench}.log"
+    if not log.is_file():
+        return []
+    pattern = r"^row (\S+), missed [^:]*: (.*)$"
+    return [f"{name}, {text}" for name, text in re.findall(pattern, log.read_text(errors="replace"), re.M)]
+
+
 def judge(bench, values):
     misses = []
     for name, lowest, highest in BOUNDS[bench]:
@@ -110,8 +119,8 @@ def write_table(name, results):
         lines += [f"   * - {corner}", f"     - {process}", f"     - {supply}", f"     - {temperature}",
                   f"     - {passives}"]
     lines += ["", "The figures of every run follow, with the bound that each one is held to. A figure marked with an exit",
-              "status came from a run that signoff sim ended with that status, which it does for the circuit bench",
-              "while the specification's agreement row has no model to compare with.", "",
+              "status came from a run that signoff sim ended with that status; the rows that it judged missed in",
+              "such runs are listed below the table.", "",
               ".. list-table:: Figures at the crossings", "   :header-rows: 1", "",
               "   * - Bench", "     - Figure", "     - Bound"] + [f"     - {corner}" for corner in CORNERS]
     for bench, bounds in BOUNDS.items():
@@ -135,6 +144,16 @@ def write_table(name, results):
               for miss in judge(bench, values)]
     lines += ["", "Misses:" if misses else "No figure missed its bound.", ""]
     lines += [f"- {miss}" for miss in misses]
+    # signoff sim judges every row of a bench at the crossing, in place of
+    # the corners and temperatures that the row names, and exits 1 on a miss
+    judged = [(bench, corner, row) for (bench, corner), (status, _) in sorted(results.items()) if status
+              for row in missed_rows(corner, bench)]
+    if judged:
+        while lines[-1] == "":
+            lines.pop()
+        lines += ["", "Rows that signoff sim judged missed in the runs with an exit status. It judges every row of a",
+                  "bench at the crossing, in place of the corners and temperatures that the row names:", ""]
+        lines += [f"- {bench} at {corner}: {row}" for bench, corner, row in judged]
     TABLE.write_text("\n".join(lines).rstrip() + "\n")
     return misses
 

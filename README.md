@@ -76,7 +76,7 @@ The circuit bench gave the following counts in that run, with the model's count 
 
 The front end's own configuration, in the same run, ended in SIGNOFF PASS: DRC clean in Magic and KLayout, LVS matched, 3344 um2, and a settled-current ratio within 0.031 % of 7 over 20 seeds at each corner. All four planted faults of the sign-off are caught: the bias fault by bias_phase_margin, the alpha-bank fault by fit_typical, the controller fault (tests/faults/ctrl_pointer_after_one.patch) by logic_bench, and the layout fault by LVS in the front end's own configuration. tests/test_model.py plants a fifth, tests/faults/ctrl_sequences_kept.patch, which keeps the sequences from one conversion to the next, and sees back-to-back conversions differ. The duration of every bench run is in doc/bench_durations.rst.
 
-Outside CI, at commit e23592a, `make warmup` gave 60 for the first conversion after a 10 ms supply ramp (ideal count 60.592) and 61 for the settled conversion that follows it (ideal count 60.588), within the one count allowed, with the swap on and no pointer or swap error. `make crossings` was not run through at that commit: its runs shared the machine with the CI run and were stopped so that the CI run could finish, and doc/crossings.rst still gives the run of commit 4689a28. The crossing ff, 1.62 V, 125 C that stopped the whole circuit is held in CI by the two project rows above, with the fast corner's passives.
+Outside CI, at commit e23592a, `make warmup` gave 60 for the first conversion after a 10 ms supply ramp (ideal count 60.592) and 61 for the settled conversion that follows it (ideal count 60.588), within the one count allowed, with the swap on and no pointer or swap error. `make crossings` at commit 720db56 ran through with every figure within its bound (doc/crossings.rst): at the five crossings the circuit bench's count errors are 0.28 to 0.37 count and its residue differences +0.0013 to +0.0208 count, and ff, 1.62 V, 125 C, the crossing that once stopped the whole circuit, reads 0.37 count and +0.0110 count with typical passives. It is held in CI by the two project rows above, with the fast corner's passives.
 
 ## 3 State
 
@@ -110,7 +110,7 @@ The following do not meet a target of the plan, and each stands in signoff/pendi
 - The comparator's NAND latch is left with both outputs high wherever the comparator ends an evaluation undecided, which the simulation gives at exactly balanced inputs (in the warm-up and at the first clock of a conversion) and, on the Gear method, at long time steps. The latch then settles by the solver's rounding when reset lifts both inputs. The circuit bench stops wherever bs moves while the comparator is in reset, and no run of the CI run of 1a5f62f did so. On KLU the solver also flipped the held latch in reset at ff, 1.62 V, 125 C and at tt, -40 C; route loads on bs and bs_b hold every CI point, but the cause is not explained (doc/design_notes.rst 1.61, 1.63, 1.64).
 - The loop and int1 benches start the OTA common-mode feedback from initial conditions, and the second integrator's summing node settles slowly after power-up.
 
-The stretch bound of ±1.0 C on the trimmed error, missed before from the mismatch of Q_L against Q_R (doc/design_notes.rst 1.47), is met at every corner with the PNP swap on (doc/design_notes.rst 1.60). The design notes (doc/design_notes.rst) give each design failure with its cause and fix. doc/crossings.rst still gives the run of commit 4689a28, and the decoder does not yet keep a trim per set of modes; both stand in signoff/pending.
+The stretch bound of ±1.0 C on the trimmed error, missed before from the mismatch of Q_L against Q_R (doc/design_notes.rst 1.47), is met at every corner with the PNP swap on (doc/design_notes.rst 1.60). The design notes (doc/design_notes.rst) give each design failure with its cause and fix. The decoder does not yet keep a trim per set of modes, which stands in signoff/pending.
 
 ## 4 Commands
 
