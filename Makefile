@@ -21,7 +21,7 @@ sizing: tables
 
 # decoder polynomial from the front end's block runs at tt, committed as
 # wetherm/coefficients.py
-fit: packages
+fit: packages layout
 	rm -rf build/fit
 	signoff sim signoff/wetherm.toml model --corner tt --samples 0 -j 1 --out build/fit
 	$(PYTHON) scripts/fit_decoder.py build/fit/spec/model/tt --run "$(RUN)"
