@@ -50,6 +50,11 @@ BOUNDS = {
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
+def log_path(corner, bench):
+    """The log of one run, which run() writes and the table reads."""
+    return OUT / corner / f"{bench}.log"
+
+
 def run(corner, bench):
     folder = OUT / corner / bench
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
@@ -59,7 +64,7 @@ def run(corner, bench):
     if bench == "circuit":
         command += ["--at", f"vdd={CORNERS[corner][1]}", "--at", f"temp={CORNERS[corner][2]}"]
     folder.mkdir(parents=True, exist_ok=True)
-    with (OUT / corner / f"{bench}.log").open("w") as log:
+    with log_path(corner, bench).open("w") as log:
         status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
         log.write(f"crossings: exit {status}\n")
     return corner, bench, status
@@ -67,7 +72,7 @@ def run(corner, bench):
 
 def earlier_status(corner, bench):
     """Exit status of an earlier run, from the line that run() adds to its log."""
-    log = OUT / corner / f"{bench}.log"
+    log = log_path(corner, bench)
     if not log.is_file():
         return None
     found = re.findall(r"^crossings: exit (-?\d+)$", log.read_text(errors="replace"), re.M)
@@ -87,7 +92,7 @@ def figures(corner, bench):
 
 def missed_rows(corner, bench):
     """Rows that signoff sim printed as missed, from the run's log."""
-    log = OUT / corner / f"{bench}.log"
+    log = log_path(corner, bench)
     if not log.is_file():
         return []
     pattern = r"^row (\S+), missed [^:]*: (.*)$"
@@ -142,15 +147,14 @@ def write_table(name, results):
                 lines.append(f"     - {cell}")
     misses = [f"{bench} at {corner}: {miss}" for (bench, corner), (status, values) in sorted(results.items())
               for miss in judge(bench, values)]
-    lines += ["", "Misses:" if misses else "No figure missed its bound.", ""]
-    lines += [f"- {miss}" for miss in misses]
+    lines += ["", "Misses:" if misses else "No figure missed its bound."]
+    if misses:
+        lines += [""] + [f"- {miss}" for miss in misses]
     # signoff sim judges every row of a bench at the crossing, in place of
     # the corners and temperatures that the row names, and exits 1 on a miss
     judged = [(bench, corner, row) for (bench, corner), (status, _) in sorted(results.items()) if status
               for row in missed_rows(corner, bench)]
     if judged:
-        while lines[-1] == "":
-            lines.pop()
         lines += ["", "Rows that signoff sim judged missed in the runs with an exit status. It judges every row of a",
                   "bench at the crossing, in place of the corners and temperatures that the row names:", ""]
         lines += [f"- {bench} at {corner}: {row}" for bench, corner, row in judged]
