@@ -90,7 +90,10 @@ def resolution(run, blocks):
 def main():
     started = time.time()
     run = setting()
-    blocks = block_runs(run, TEMPERATURES)
+    # The resolution row reads the nominal run of each corner alone, so a
+    # mismatch sample leaves out the .noise runs and the noisy conversions.
+    nominal = not run.seed
+    blocks = block_runs(run, TEMPERATURES, with_noise=nominal)
     simulated = time.time() - started
 
     error, mu = errors(run, blocks)
@@ -98,7 +101,6 @@ def main():
     if blocks.temperatures[trim] != TRIM_C:
         raise ModelError("the temperature grid lacks the trim point")
     trimmed = {name: value - value[trim] for name, value in error.items()}
-    rms, quantisation, noise = resolution(run, blocks)
 
     # parameter file of the trim point, for the controller bench
     sample = f", sample {run.seed}" if run.seed else ", nominal"
@@ -118,9 +120,6 @@ def main():
         "untrimmed_25c_swap_off_c": error["swap_off"][trim],
         "plain_trimmed_max_c": trimmed["plain"].max(),
         "plain_trimmed_min_c": trimmed["plain"].min(),
-        "resolution_c": rms,
-        "resolution_quantisation_c": quantisation,
-        "resolution_noise_c": noise,
         "alpha": blocks.ratios["alpha"],
         "cu_ci1": blocks.ratios["cu_ci1"],
         "b": blocks.ratios["b"],
@@ -132,12 +131,21 @@ def main():
         "comparator_offset_mv": blocks.vos_cmp * 1e3,
         "dvbe_cold_mv": delta[0] * 1e3,
         "dvbe_hot_mv": delta[-1] * 1e3,
-        "noise_in_uv": blocks.noise["noise_in"] * 1e6,
-        "poly_noise_uv": blocks.noise["noise_poly"] * 1e6,
+    }
+    if nominal:
+        rms, quantisation, noise = resolution(run, blocks)
+        figures.update({
+            "resolution_c": rms,
+            "resolution_quantisation_c": quantisation,
+            "resolution_noise_c": noise,
+            "noise_in_uv": blocks.noise["noise_in"] * 1e6,
+            "poly_noise_uv": blocks.noise["noise_poly"] * 1e6,
+        })
+    figures.update({
         "block_runs_s": simulated,
         "run_s": time.time() - started,
         "cpu_s": cpu_seconds(),
-    }
+    })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for index, temperature in enumerate(blocks.temperatures):
