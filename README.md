@@ -106,7 +106,7 @@ The following do not meet a target of the plan, and each stands in signoff/pendi
 - The bias op-amp's offset is worth about 0.4 C at 3 sigma after trim, against the error budget's 0.2 C, and its tail has no headroom left at ss, 1.62 V, 125 C.
 - Each OTA draws about 30 uA at tt and 25 C, against budgets of 20 and 10 uA, and every bias follows the PTAT I_B. The specification's limit at tt and 25 C is met.
 - At ff, 1.62 V and 125 C the OTA's gain averaged over a swing of ±0.4 V is 69.6 dB.
-- The circuit bench took 6.2 to 8.6 CPU minutes a run in the CI run of 720db56 and 7.1 to 10.3 in that of ad9b158, against the plan's 3. Four CI runs of the same simulations on this machine, with nothing else running, took 141.1 (720db56), 133.2 (47cf1da), 155.3 (d9fb18f), 158.6 (ad9b158) and 164.9 (669732a) CPU minutes against the plan's 150, with every row's figure the same: the host's speed moves the total by more than the margin (doc/bench_durations.rst gives the run of ad9b158). It runs on KLU with the clock started after the supply ramp (doc/design_notes.rst 1.57). Every setting tried that cuts the time points by a third or more, on the Gear method, damped the comparator's regeneration and left decisions to the solver's rounding (1.56, 1.57). Trapezoidal integration took less than half the time, but it rang on the switched nodes or, damped, took d_cosim back in time at edges of ph1. Its time-out is 90 minutes.
+- The circuit bench took 6.2 to 8.6 CPU minutes a run in the CI run of 720db56 and 7.1 to 10.3 in that of ad9b158, against the plan's 3. Five CI runs of the same simulations on this machine, with nothing else running, took 141.1 (720db56), 133.2 (47cf1da), 155.3 (d9fb18f), 158.6 (ad9b158) and 164.9 (669732a) CPU minutes against the plan's 150, with every row's figure the same: the host's speed moves the total by more than the margin (doc/bench_durations.rst gives the run of ad9b158). It runs on KLU with the clock started after the supply ramp (doc/design_notes.rst 1.57). Every setting tried that cuts the time points by a third or more, on the Gear method, damped the comparator's regeneration and left decisions to the solver's rounding (1.56, 1.57). Trapezoidal integration took less than half the time, but it rang on the switched nodes or, damped, took d_cosim back in time at edges of ph1. Its time-out is 90 minutes.
 - The comparator's NAND latch is left with both outputs high wherever the comparator ends an evaluation undecided, which the simulation gives at exactly balanced inputs (in the warm-up and at the first clock of a conversion) and, on the Gear method, at long time steps. The latch then settles by the solver's rounding when reset lifts both inputs. The circuit bench stops wherever bs moves while the comparator is in reset, and no run of the CI run of 1a5f62f did so. On KLU the solver also flipped the held latch in reset at ff, 1.62 V, 125 C and at tt, -40 C; route loads on bs and bs_b hold every CI point, but the cause is not explained (doc/design_notes.rst 1.61, 1.63, 1.64).
 - The loop and int1 benches start the OTA common-mode feedback from initial conditions, and the second integrator's summing node settles slowly after power-up.
 
