@@ -605,19 +605,52 @@ loads of 1.61 on the sparse solver, HSPICE mode        held, 961 CPU seconds aga
 
 The loads of 1.61 therefore neither caused the stop nor prevented it, and the flips come in time points that converge within a few iterations. At tt and -40 C each flip came about 1 ns before ph1 rose, while the gap delay's reader switched, and at ff_hot_low 0.4 ns before ph1c rose, while the reader of the ph1c delay switched. Those readers' outputs (gapw and p1dw) carry no wire load in the phase generator. ngspice's KLU interface chooses its pivots once, at the first point of the transient with the supply at 0 V, and refactors on them at every iteration without checking the result. The sparse solver held, but at 31% more CPU time, so the deck stays on KLU with the loads of 1.63.
 
+1.65 Circuit bench: the rising phase edges in one time step
+----------------------------------------------------------
+
+The waves of the CI run on a clean clone of 669732a at tt and 25 C hold one time point about every 4 ns. Between the clock edges the step grows to the 20 ns largest step, and after each clock edge the solver takes about 70 points in the next 30 ns. Within those 30 ns it resolves the falling edges of ph1, ph2 and ph1c, which follow the clock's breakpoint, in steps of about 0.05 ns. It does not resolve the rising edge of ph1, which comes 8 to 17 ns later at the end of the non-overlap gap, after the step has grown back. At all ten points of that run, each of the 131 rising edges of ph1 in the conversion went from under a quarter to over nine tenths of the supply within a single step, of 0.29 to 1.52 ns (0.44 to 0.97 ns at tt and 25 C). The rising edge of ph2 went the same way in a single step at 17 to 122 of its 132 edges, depending on the point.
+
+The held latch can flip within such a step. This was read in a copy of the deck with the latch's nodes saved, at tt and 125 C with ``xtrtol=10`` (see the tries below), where the bench had stopped at 26.5109 us in the warm-up. In the step from 26.51035 to 26.51120 us, ph1 went from 0.04 to 1.76 V, bs from 1.799 to 0.408 V and bs_b from 0.000 to 1.379 V. The NAND inputs sp and sn stayed at 1.790 and 1.806 V, the comparator's xp and xn at 1.798 V, VDD at 1.798 V, and no controller output moved. The stops of 1.61 and 1.64, at ff, 1.62 V, 125 C and at tt and -40 C, fell within 2 ns of a rising edge of ph1 while a reader of the phase generator switched; their steps were not read this way. In the step read here, Newton solved the end of a 0.85 ns step across a full-swing phase edge and landed in the latch's other stable state. The path by which the edge reaches the latch was not traced. The route loads of 1.61 and 1.63 held at the reference step, and the longer steps of ``xtrtol=10`` brought the flip back.
+
+The tries below ran on 669732a through ``signoff sim signoff/wetherm.toml circuit``, in a worktree whose deck code took the option line, ``xtrtol`` and the d_cosim delay from the environment. Up to ten runs shared the 8 cores, so CPU seconds compare only within one batch.
+
+=================================================  =====================================================================
+Change, tt and 25 C unless named                   Result
+=================================================  =====================================================================
+none (reference, same batch as the next five)      count 60, ideal 60.5915, residue difference +0.0068, 468 CPU s
+``xtrtol=10``                                      count 60, ideal 60.5923, residue difference +0.0007, 365 CPU s
+``xtrtol=14``                                      bs moved in reset at 138.5112 us
+``reltol=2e-3``                                    bs moved in reset at 140.5112 us
+trapezoidal                                        d_cosim time reversal at 1.513 us
+trapezoidal, ``xmu=0.45``, d_cosim delay 2 ns      bs moved in reset at every clock from 3.0015 us
+``xtrtol=10``, other nine points                   held at seven, 359 to 475 CPU s; bs moved in reset at fast and -40 C
+                                                   (four times, 48.5098 to 99.5098 us) and at tt and 125 C (26.5109 us);
+                                                   residue difference +0.0228 at slow and -40 C, against +0.0088
+                                                   in the CI run of 669732a and the row's 0.025
+operating point at full supply, no ramp            count 60, ideal 60.5914, residue difference +0.0066, 551 CPU s
+the same with ``xtrtol=10``                        bs moved in reset at fast and -40 C (154.5093 us) and tt and 125 C
+                                                   (30.5109 us)
+the same with ``xtrtol=14``                        held at fast and -40 C (residue difference +0.0213, 449 CPU s);
+                                                   bs moved in reset twice at tt and 25 C (129.5112, 138.5112 us)
+=================================================  =====================================================================
+
+``xtrtol=10`` takes about a fifth off a run, but it flips the latch at two of the nine points, and its residue difference at slow and -40 C comes within 0.003 count of the row. In its waves the step that crosses the ph1 edge grew from 0.86 to 1.22 ns (median). The run from a full-supply operating point tested whether KLU's pivots, chosen at the first point with the supply at 0 V (1.64), caused the flips. It gives the reference's figures within 0.0002 count, and it flips the latch at the same points and settings as the ramp. A step that crosses a rising phase edge is enough to flip the latch, whichever pivots KLU holds.
+
+Resolving the rising edges would need steps of about 0.1 ns wherever they can fall, 8 to 17 ns after each clock edge at the ten points. A bench source with a breakpoint at every nanosecond of those windows would force such steps. By an estimate from ngspice's step rule after a breakpoint (a tenth of the gap, then doubling), not run, that adds about 100 points a clock to the 230 of today. It was not tried, because it makes the bench slower before any step setting could take that time back. The circuit bench therefore keeps its solver and step. With 1.52, 1.56 and 1.57 this is the fourth recorded round of speed tries, and every setting that cut a fifth or more of a run moved the figures or flipped the latch. circuit_cpu_time stays open at 7 to 10 CPU minutes a run.
+
 2 Open points
 =============
 
-The open points below come from the CI run of ddf2357, and each is also listed in signoff/pending.
+The open points below come from the CI runs that each names (ddf2357 where none is named), and each is also listed in signoff/pending.
 
 - OTA1's offset misses the error budget's 3 sigma of 1.5 mV by about four times (1.26, 1.33). The trim takes it, and the trimmed-error rows are met with it.
 - The bias op-amp's offset is worth about 0.4 C at 3 sigma after trim against the budget's 0.2 C, and its tail has no headroom left at ss, 1.62 V, 125 C (1.48, 1.49).
 - OTA1 and OTA2 each draw about 30 uA at tt and 25 C against budgets of 20 and 10 uA (1.30, 1.31).
 - At ff, 1.62 V and 125 C the OTA's gain averaged over +/-0.4 V of swing is 69.6 dB (1.33).
 - After a 1 us supply ramp the second integrator's summing node is still 50 mV above vcm_in 30 us later at tt, because it moves only through C_s2 against the gate of the 168/1 pair, so the first counted clocks start before it settles.
-- The circuit bench took 7.9 to 10.4 minutes a run in the CI run of ddf2357, with the other runs sharing the machine, against the 3 CPU minutes of the plan. Every time-step setting that would bring it there flips the comparator's latch in reset (1.56).
+- The circuit bench took 7.1 to 10.3 CPU minutes a run in the CI run of ad9b158, with the other runs sharing the machine, against the 3 CPU minutes of the plan. Every time-step setting tried that would bring it there moved the figures or flipped the comparator's latch in reset (1.56, 1.57, 1.65).
 - The stretch bound of ±1.0 C on the trimmed error was missed, from the PNP mismatch of 1.47. With the PNP swap on it is met at every corner (1.60, and the CI run on a clean clone of e23592a).
-- On KLU the solver flipped the comparator's held latch in reset at two points of the swap deck, mended by route loads on bs and bs_b but not explained (1.61, 1.63, 1.64).
+- On KLU the solver flipped the comparator's held latch in reset at two points of the swap deck, mended by route loads on bs and bs_b (1.61, 1.63, 1.64). No rising edge of ph1 is resolved by the bench's steps, and the one flip read with the latch's nodes saved fell in the single step in which ph1 rose full swing (1.65).
 
 3 Corners, crossings and power-up
 =================================
