@@ -19,12 +19,12 @@ sizing: tables
 		echo "== $$script"; $(PYTHON) $$script || status=1; \
 	done; exit $$status
 
-# decoder polynomial from the front end's block runs at tt, committed as
-# wetherm/coefficients.py
+# decoder polynomial from the front end's block runs at tt, swept 30 C past
+# -40 and 125 C, committed as wetherm/coefficients.py
 fit: packages layout
 	rm -rf build/fit
-	signoff sim signoff/wetherm.toml model --corner tt --samples 0 -j 1 --out build/fit
-	$(PYTHON) scripts/fit_decoder.py build/fit/spec/model/tt --run "$(RUN)"
+	signoff sim signoff/wetherm.toml model --corner tt --samples 0 -j 1 --at fit_margin=30 --out build/fit
+	$(PYTHON) scripts/fit_decoder.py build/fit/spec/model/tt_fit_margin_30.0 --run "$(RUN)"
 
 # decoder test streams, committed under tests/cases
 cases:

@@ -51,18 +51,30 @@ class Setting:
     vdd: float
     corner: str
     seed: str
+    fit_margin: float = 0.0
 
 
 def setting(folder=None):
-    """Run folder, header, netlist and supply from signoff's environment."""
+    """Run folder, header, netlist and supply from signoff's environment.
+
+    SIGNOFF_FIT_MARGIN (from --at fit_margin=C) widens the front-end sweep
+    by C on either side of the grid for the decoder fit.
+    """
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
         if not os.environ.get(name):
             raise ModelError(f"{name} is not set")
+    margin = os.environ.get("SIGNOFF_FIT_MARGIN", "")
+    try:
+        fit_margin = float(margin) if margin else 0.0
+    except ValueError:
+        raise ModelError(f"SIGNOFF_FIT_MARGIN = {margin!r} is not a number") from None
+    if fit_margin < 0:
+        raise ModelError(f"SIGNOFF_FIT_MARGIN = {margin} is negative")
     folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ".").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return Setting(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                    float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", ""),
-                   os.environ.get("SIGNOFF_SEED", ""))
+                   os.environ.get("SIGNOFF_SEED", ""), fit_margin)
 
 
 # ---------------------------------------------------------------------------
@@ -302,10 +314,43 @@ class Blocks:
     noise: dict
 
 
+def fit_sweep(temperatures, margin):
+    """The grid carried on by its own step for margin on either side."""
+    steps = np.unique(np.diff(temperatures))
+    if len(steps) != 1:
+        raise ModelError("a fit sweep needs an evenly spaced grid of two or more temperatures")
+    step = steps[0]
+    if margin % step:
+        raise ModelError(f"fit margin {margin:g} C is not a whole number of {step:g} C steps")
+    return np.arange(temperatures[0] - margin, temperatures[-1] + margin + step / 2, step)
+
+
+def write_fit_tables(run, temperatures, vbe_l, vbe_r, alpha):
+    """One file a temperature of the wide sweep, read by the decoder fit."""
+    for index, temperature in enumerate(temperatures):
+        values = {f"vbe_l_{pattern}": vbe_l[index, pattern] for pattern in range(PATTERNS)}
+        values.update({f"vbe_r_{pattern}": vbe_r[index, pattern] for pattern in range(PATTERNS)})
+        values["alpha"] = alpha
+        write_parameters(run.folder / f"fit_{temperature:g}c.txt", values,
+                         [f"front-end sweep for the decoder fit at {run.corner or 'the run corner'}, {temperature:g} C"])
+
+
 def block_runs(run, temperatures, with_noise=True):
-    """Every block run at the run's corner and sample."""
-    temperatures, vbe_l, vbe_r = frontend(run, temperatures)
+    """Every block run at the run's corner and sample.
+
+    With a fit margin the front end is swept wider and its whole sweep
+    written out, while the blocks keep the given grid.
+    """
+    temperatures = np.atleast_1d(np.asarray(temperatures, dtype=float))
+    sweep = fit_sweep(temperatures, run.fit_margin) if run.fit_margin else temperatures
+    swept, vbe_l, vbe_r = frontend(run, sweep)
     ratios = capacitors(run)
+    if run.fit_margin:
+        write_fit_tables(run, swept, vbe_l, vbe_r, ratios["alpha"])
+        rows = np.flatnonzero(np.isin(swept, temperatures))
+        temperatures, vbe_l, vbe_r = swept[rows], vbe_l[rows], vbe_r[rows]
+    else:
+        temperatures = swept
     amplifiers = otas(run)
     offset = comparator(run)
     found = {}

@@ -1,22 +1,22 @@
 # ---------------------------------------------------------------------------
 # fit_decoder.py    decoder polynomial from the front end's block runs
 # ---------------------------------------------------------------------------
-"""Write wetherm/coefficients.py from a model bench run at tt, nominal, and
-the averaged emitter table that the model tests read
-(tests/cases/model_pair_tt.txt).
+"""Write wetherm/coefficients.py and the model tests' emitter table
+(tests/cases/model_pair_tt.txt) from a model bench run at tt, nominal,
+whose front-end sweep was widened for the fit:
 
-    signoff sim signoff/wetherm.toml model --corner tt --samples 0 -j 2 --out build/fit
-    python3 scripts/fit_decoder.py build/fit/spec/model/tt
+    signoff sim signoff/wetherm.toml model --corner tt --samples 0 -j 1 --at fit_margin=30 --out build/fit
+    python3 scripts/fit_decoder.py build/fit/spec/model/tt_fit_margin_30.0
 
-The model bench leaves one parameter file a temperature (model_<T>c.txt)
-with VBE_L and VBE_R of every DEM pattern from the bias core and extracted
-front end, and alpha from the modulator's capacitors. The fit takes the
-emitters at 7 I_B and at I_B averaged over both swap states, as the
-product converts with the swap on.
+The run leaves one file a temperature of the wide sweep (fit_<T>c.txt)
+with VBE_L and VBE_R of every DEM pattern and alpha from the modulator's
+capacitors. The fit takes the emitters at 7 I_B and at I_B averaged over
+both swap states, as the product converts with the swap on.
 """
 
 import argparse
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -27,22 +27,29 @@ sys.path.insert(0, str(ROOT))
 
 from model.blocks import mean_emitters, read_parameters  # noqa: E402
 
-DEGREE = 3
+DEGREE = 5
+
+# The fit reaches 30 C past the specified range on either side, beyond the
+# untrimmed spread of the dies at every corner.
+SPAN = (-70.0, 155.0)
+SPECIFIED = (-40.0, 125.0)
+COMMAND = "make fit"
 
 
 def table(folder):
     """Temperature, averaged emitters at I_B and 7 I_B, and alpha, from the files."""
     rows = []
-    for path in folder.glob("model_*c.txt"):
-        match = re.fullmatch(r"model_(-?\d+(?:\.\d+)?)c\.txt", path.name)
+    for path in folder.glob("fit_*c.txt"):
+        match = re.fullmatch(r"fit_(-?\d+(?:\.\d+)?)c\.txt", path.name)
         if not match:
             continue
         values = read_parameters(path)
         try:
             high, low = mean_emitters(values, swap=True)
+            alpha = values["alpha"]
         except KeyError as missing:
             sys.exit(f"fit_decoder: {path} lacks {missing}")
-        rows.append((float(match[1]), low, high, values["alpha"]))
+        rows.append((float(match[1]), low, high, alpha))
     if len(rows) < DEGREE + 3:
         sys.exit(f"fit_decoder: {len(rows)} temperature files in {folder}, too few to fit")
     rows.sort()
@@ -52,47 +59,73 @@ def table(folder):
     return temperature, vbe_l, vbe_r, float(alpha[0])
 
 
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.exit("fit_decoder: no commit to name; give --run")
+    return f"commit {result.stdout.strip()}"
+
+
+def written(value):
+    return f"{value:.16e}"
+
+
 def main():
     parser = argparse.ArgumentParser(description="Fit the decoder polynomial from a model bench run.")
-    parser.add_argument("folder", help="run folder of the model bench at tt, nominal")
-    parser.add_argument("--run", default="", help="the run, as the generated file names it")
+    parser.add_argument("folder", help="run folder of the model bench at tt, nominal, with a fit margin")
+    parser.add_argument("--run", default="", help="the run, as the generated files name it (default: HEAD's commit)")
     arguments = parser.parse_args()
     folder = Path(arguments.folder)
     if not folder.is_dir():
         sys.exit(f"fit_decoder: {folder} is not a folder")
 
     temperature, vbe_l, vbe_r, alpha = table(folder)
+    if temperature.min() > SPAN[0] or temperature.max() < SPAN[1]:
+        sys.exit(f"fit_decoder: the runs cover {temperature.min():g} to {temperature.max():g} C, "
+                 f"not {SPAN[0]:g} to {SPAN[1]:g} C")
+    inside = (temperature >= SPAN[0]) & (temperature <= SPAN[1])
+    temperature, vbe_l, vbe_r = temperature[inside], vbe_l[inside], vbe_r[inside]
     delta = vbe_r - vbe_l
-    if temperature.min() > -40 or temperature.max() < 125:
-        sys.exit(f"fit_decoder: the runs cover {temperature.min():g} to {temperature.max():g} C, not -40 to 125 C")
     mu = alpha * delta / (vbe_r + alpha * delta)
-    coefficients = np.polyfit(mu, temperature, DEGREE)
-    residual = np.max(np.abs(np.polyval(coefficients, mu) - temperature))
 
-    source = f" ({arguments.run})" if arguments.run else ""
+    # Residuals are taken from the coefficients as written.
+    coefficients = [float(written(value)) for value in np.polyfit(mu, temperature, DEGREE)]
+    residual = np.abs(np.polyval(coefficients, mu) - temperature)
+    specified = (temperature >= SPECIFIED[0]) & (temperature <= SPECIFIED[1])
+    slope = np.polyval(np.polyder(coefficients), np.linspace(mu.min(), mu.max(), 1001))
+    if np.any(slope <= 0):
+        sys.exit("fit_decoder: the polynomial does not rise over the whole fitted range")
+
+    run = arguments.run or commit()
     text = ["# " + "-" * 75,
             "# coefficients.py    temperature polynomial of the bitstream mean",
             "# " + "-" * 75,
             "# Generated by scripts/fit_decoder.py; do not edit.",
-            f"# Bias core and extracted front end at tt, nominal, {temperature.min():g} to {temperature.max():g} C,",
-            f"# from the model bench's block runs{source}, alpha {alpha:.6g}.",
-            f"# Largest fit residual {residual:.4f} C.",
+            f"# Bias core and extracted front end at tt, nominal, {SPAN[0]:g} to {SPAN[1]:g} C in",
+            f"# {np.diff(temperature).min():g} C steps, from `{COMMAND}` at {run}, alpha {alpha:.6g}.",
+            f"# Degree {DEGREE}. Largest fit residual {residual[specified].max():.4f} C over "
+            f"{SPECIFIED[0]:g} to {SPECIFIED[1]:g} C,",
+            f"# {residual.max():.4f} C over the whole range.",
             "",
             f"ALPHA = {round(alpha)}",
-            f"MU_RANGE = ({mu.min():.6f}, {mu.max():.6f})",
+            f"MU_RANGE = ({np.floor(mu.min() * 1e6) / 1e6:.6f}, {np.ceil(mu.max() * 1e6) / 1e6:.6f})",
+            f"TEMPERATURE_RANGE = ({SPAN[0]:.1f}, {SPAN[1]:.1f})",
             "TEMPERATURE_POLYNOMIAL = (",
-            *[f"    {value:.9e}," for value in coefficients],
+            *[f"    {written(value)}," for value in coefficients],
             ")",
             ""]
     (ROOT / "wetherm" / "coefficients.py").write_text("\n".join(text))
 
     lines = ["# Generated by scripts/fit_decoder.py, with wetherm/coefficients.py; do not edit.",
-             f"# Emitters at I_B (vbe_l) and 7 I_B (vbe_r) of the bias core and extracted front end at tt{source},",
-             "# averaged over the DEM patterns of both swap states",
+             "# Emitters at I_B (vbe_l) and 7 I_B (vbe_r) of the bias core and extracted front end at tt",
+             f"# from `{COMMAND}` at {run}, averaged over the DEM patterns of both swap states",
              "# temperature_c  vbe_l_v  vbe_r_v"]
-    lines += [f"{row[0]:6.1f}  {row[1]:.9f}  {row[2]:.9f}" for row in zip(temperature, vbe_l, vbe_r)]
+    lines += [f"{row[0]:6.1f}  {row[1]:.9f}  {row[2]:.9f}"
+              for row, kept in zip(zip(temperature, vbe_l, vbe_r), specified) if kept]
     (ROOT / "tests" / "cases" / "model_pair_tt.txt").write_text("\n".join(lines) + "\n")
-    print(f"mu {mu.min():.4f} to {mu.max():.4f}, residual {residual:.4f} C")
+    print(f"degree {DEGREE}, mu {mu.min():.4f} to {mu.max():.4f} ({SPAN[0]:g} to {SPAN[1]:g} C), "
+          f"residual {residual[specified].max():.4f} C over {SPECIFIED[0]:g} to {SPECIFIED[1]:g} C, "
+          f"{residual.max():.4f} C over the whole range")
 
 
 if __name__ == "__main__":
