@@ -109,7 +109,6 @@ def main():
             "",
             f"ALPHA = {round(alpha)}",
             f"MU_RANGE = ({np.floor(mu.min() * 1e6) / 1e6:.6f}, {np.ceil(mu.max() * 1e6) / 1e6:.6f})",
-            f"TEMPERATURE_RANGE = ({SPAN[0]:.1f}, {SPAN[1]:.1f})",
             "TEMPERATURE_POLYNOMIAL = (",
             *[f"    {written(value)}," for value in coefficients],
             ")",
