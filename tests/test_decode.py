@@ -7,8 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wetherm import DecodeError, decode_count, decode_stream, mu_from_temperature, read_stream
+from wetherm import DecodeError, decode_count, decode_stream, mu_from_temperature, read_stream, temperature_from_mu
 from wetherm.__main__ import main
+from wetherm.coefficients import MU_RANGE
+from wetherm.decode import TEMPERATURE_RANGE
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -79,3 +81,22 @@ def test_command_line_expected_count(capsys):
     assert main(["--count", "60", "--clocks", "128", "--expect", "125"]) == 0
     hot = dict(line.split("=", 1) for line in capsys.readouterr().out.splitlines())
     assert float(hot["expected    "].split()[0]) > expected + 10
+
+
+def test_decodes_beyond_specified_range():
+    for temperature in (-60.0, 145.0):
+        mu = mu_from_temperature(temperature)
+        assert decode_count(round(mu * 1e6), 1000000)["temperature_c"] == pytest.approx(temperature, abs=0.01)
+
+
+def test_refusal_names_applied_bounds():
+    low, high = MU_RANGE
+    bounds = [f"{low:.4f}", f"{high:.4f}", f"{TEMPERATURE_RANGE[0]:.1f}", f"{TEMPERATURE_RANGE[1]:.1f}"]
+    for mu in (low - 1e-4, high + 1e-4):
+        with pytest.raises(DecodeError) as refused:
+            temperature_from_mu(mu)
+        assert all(bound in str(refused.value) for bound in bounds)
+    with pytest.raises(DecodeError) as refused:
+        mu_from_temperature(TEMPERATURE_RANGE[1] + 1)
+    assert all(bound in str(refused.value) for bound in bounds)
+    assert temperature_from_mu(low) == pytest.approx(TEMPERATURE_RANGE[0])

@@ -11,29 +11,35 @@ from .coefficients import MU_RANGE, TEMPERATURE_POLYNOMIAL
 
 HEADER = "wetherm bitstream"
 
-# Decodes outside the fitted range by more than this are refused.
-MU_MARGIN = 0.02
+# The fit already reaches 30 C past the specified range, past the untrimmed
+# spread of every corner, so nothing beyond it is extrapolated.
+TEMPERATURE_RANGE = tuple(float(np.polyval(TEMPERATURE_POLYNOMIAL, mu)) for mu in MU_RANGE)
 
 
 class DecodeError(ValueError):
     pass
 
 
+def decoder_range():
+    """The bounds that the decoder applies, in mu and in C."""
+    return (f"{MU_RANGE[0]:.4f} to {MU_RANGE[1]:.4f} "
+            f"({TEMPERATURE_RANGE[0]:.1f} to {TEMPERATURE_RANGE[1]:.1f} C)")
+
+
 def temperature_from_mu(mu, offset_c=0.0):
     """Temperature in C from the bitstream mean, less a 25 C trim offset."""
     low, high = MU_RANGE
-    if not low - MU_MARGIN <= mu <= high + MU_MARGIN:
-        raise DecodeError(f"mu = {mu:.4f} is outside the sensor's range {low:.3f} to {high:.3f}")
+    if not low <= mu <= high:
+        raise DecodeError(f"mu = {mu:.4f} is outside the decoder's range {decoder_range()}")
     return float(np.polyval(TEMPERATURE_POLYNOMIAL, mu)) - offset_c
 
 
 def mu_from_temperature(temperature_c):
     """Bitstream mean at a temperature, the inverse of the fit."""
-    low, high = MU_RANGE
-    try:
-        return brentq(lambda mu: np.polyval(TEMPERATURE_POLYNOMIAL, mu) - temperature_c, low - MU_MARGIN, high + MU_MARGIN)
-    except ValueError:
-        raise DecodeError(f"{temperature_c} C lies outside the fitted range") from None
+    low, high = TEMPERATURE_RANGE
+    if not low <= temperature_c <= high:
+        raise DecodeError(f"{temperature_c:g} C is outside the decoder's range {decoder_range()}")
+    return brentq(lambda mu: np.polyval(TEMPERATURE_POLYNOMIAL, mu) - temperature_c, *MU_RANGE)
 
 
 def decode_count(count, clocks, offset_c=0.0):
