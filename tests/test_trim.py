@@ -59,7 +59,7 @@ def test_trim_is_immutable():
 # ---------------------------------------------------------------------------
 
 def test_equal_temperatures_refused():
-    with pytest.raises(TrimError, match="closer than"):
+    with pytest.raises(TrimError, match="both test temperatures are 25 C"):
         two_point(24.4, 25.0, 24.5, 25.0)
     with pytest.raises(TrimError, match="closer than"):
         two_point(24.4, 25.0, 33.4, 34.0)
@@ -105,7 +105,7 @@ def test_trim_chosen_by_modes():
 
 
 def test_modes_text():
-    assert Modes.parse("swap=0") == SWAP_OFF and str(DEFAULT_MODES) == "swap=on"
+    assert Modes.parse("swap=0") == Modes.parse(" swap = off ") == SWAP_OFF and str(DEFAULT_MODES) == "swap=on"
     for text in ("chop=on", "swap", "swap=on,swap=off"):
         with pytest.raises(TrimError):
             Modes.parse(text)

@@ -42,7 +42,7 @@ class Modes:
         known = [field.name for field in fields(cls)]
         settings = {}
         for item in text.split(","):
-            name, equals, value = item.strip().partition("=")
+            name, equals, value = (part.strip() for part in item.partition("="))
             if not equals or value not in ("on", "off", "1", "0"):
                 raise TrimError(f"modes '{text}': write each as NAME=on or NAME=off")
             if name not in known:
@@ -107,6 +107,8 @@ def two_point(reading1_c, temperature1_c, reading2_c, temperature2_c, modes=DEFA
         if not math.isfinite(temperature):
             raise TrimError(f"test temperature {temperature}")
         check_reading(reading)
+    if second[0] == first[0]:
+        raise TrimError(f"both test temperatures are {first[0]:g} C")
     if second[0] - first[0] < MINIMUM_SPAN_C:
         raise TrimError(f"test temperatures {first[0]:g} and {second[0]:g} C are closer than {MINIMUM_SPAN_C:g} C")
     if second[1] == first[1]:
