@@ -638,6 +638,26 @@ the same with ``xtrtol=14``                        held at fast and -40 C (resid
 
 Resolving the rising edges would need steps of about 0.1 ns wherever they can fall, 8 to 17 ns after each clock edge at the ten points. A bench source with a breakpoint at every nanosecond of those windows would force such steps. By an estimate from ngspice's step rule after a breakpoint (a tenth of the gap, then doubling), not run, that adds about 100 points a clock to the 230 of today. It was not tried, because it makes the bench slower before any step setting could take that time back. The circuit bench therefore keeps its solver and step. With 1.52, 1.56 and 1.57 this is the fourth recorded round of speed tries, and every setting that cut a fifth or more of a run moved the figures or flipped the latch. circuit_cpu_time stays open at 7 to 10 CPU minutes a run.
 
+1.66 Decoder range past the untrimmed spread
+-------------------------------------------
+
+The decoder's polynomial was fitted to the front end at tt over -40 to 125 C (mu 0.380 to 0.612) and refused a mean more than 0.02 outside that. Over 100 mismatch samples of seed 7 at slow, three dies read mu up to 0.6345 near 125 C, about 16 C above the nominal die, so their readings could be neither decoded nor trimmed. The refusal also named the fitted range, not the bounds that it applied.
+
+``make fit`` now runs the model bench with ``--at fit_margin=30``, which sweeps the front end 30 C past either end of the grid (-70 to 155 C in 5 C steps) and writes that sweep for the fit. The bench keeps its -40 to 125 C grid, and a run without the margin gives the files and figures of the bench before the change. The kit's models converge at -70 and 155 C with the same two gmin-stepping notes as the narrow sweep, and the emitters at the common grid points agree within 4.7 nV. A cubic over the wider range leaves too large a residual, so the degree was raised. The residuals of each degree over the 46 points of ``make fit`` at 0f234f7 are given below.
+
+======  ==========================  ==================
+Degree  Residual, -40 to 125 C, C   Residual, all, C
+======  ==========================  ==================
+3       0.0080                      0.0273
+4       0.0031                      0.0165
+5       0.0024                      0.0103
+6       0.0020                      0.0066
+======  ==========================  ==================
+
+The fifth degree is kept, over mu 0.3361 to 0.6529. Its residuals change sign smoothly along the range, and a fit to every other point misses the points left out by at most 0.0011 C within -40 to 125 C. No margin is added past the fitted range, because the polynomial is not trusted where it was not fitted, and a refusal names the bounds in mu and in C. At tt without mismatch the model bench now reads an untrimmed error of 0.0024 C (0.0019 C before) and a trimmed error of -0.0025 to +0.0015 C (``signoff sim signoff/wetherm.toml model --corner tt --samples 0 -j 1`` at 2846f3b).
+
+With the same command at 2846f3b over 100 samples of seed 7 (``--samples 100 --seed 7``), every die decodes at slow and at fast, with the swap on and off. The means reach 0.3562 to 0.6345 at slow (decoded -56.4 to 141.4 C, 13.6 C inside either bound) and 0.3623 to 0.6277 at fast, for an untrimmed error of up to 16.7 C at slow (17.1 C with the swap off) and 12.2 C at fast. The decoder of the earlier fit refuses the same three dies at slow.
+
 2 Open points
 =============
 
