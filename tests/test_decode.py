@@ -91,7 +91,7 @@ def test_decodes_beyond_specified_range():
 
 def test_refusal_names_applied_bounds():
     low, high = MU_RANGE
-    bounds = [f"{low:.4f}", f"{high:.4f}", f"{TEMPERATURE_RANGE[0]:.1f}", f"{TEMPERATURE_RANGE[1]:.1f}"]
+    bounds = [f"{low:.4f}", f"{high:.4f}", f"{TEMPERATURE_RANGE[0]:.2f}", f"{TEMPERATURE_RANGE[1]:.2f}"]
     for mu in (low - 1e-4, high + 1e-4):
         with pytest.raises(DecodeError) as refused:
             temperature_from_mu(mu)

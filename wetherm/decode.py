@@ -11,8 +11,9 @@ from .coefficients import MU_RANGE, TEMPERATURE_POLYNOMIAL
 
 HEADER = "wetherm bitstream"
 
-# The fit already reaches 30 C past the specified range, past the untrimmed
-# spread of every corner, so nothing beyond it is extrapolated.
+# Means outside the fitted range are refused, not extrapolated. The fit
+# reaches 30 C past the specified range, beyond the untrimmed spread of
+# every corner.
 TEMPERATURE_RANGE = tuple(float(np.polyval(TEMPERATURE_POLYNOMIAL, mu)) for mu in MU_RANGE)
 
 
@@ -23,7 +24,7 @@ class DecodeError(ValueError):
 def decoder_range():
     """The bounds that the decoder applies, in mu and in C."""
     return (f"{MU_RANGE[0]:.4f} to {MU_RANGE[1]:.4f} "
-            f"({TEMPERATURE_RANGE[0]:.1f} to {TEMPERATURE_RANGE[1]:.1f} C)")
+            f"({TEMPERATURE_RANGE[0]:.2f} to {TEMPERATURE_RANGE[1]:.2f} C)")
 
 
 def temperature_from_mu(mu, offset_c=0.0):
