@@ -15,9 +15,20 @@ from model.blocks import (PATTERNS, TEMPERATURES, ModelError, block_runs, compil
                           emitters, model_output, parameters, residue_counts, run_model, setting,
                           write_parameters)
 from wetherm.decode import DecodeError, temperature_from_mu  # noqa: E402
+from wetherm.trim import DEFAULT_MODES, two_point  # noqa: E402
 from wetherm.spice import cpu_seconds  # noqa: E402
 
 TRIM_C = 25.0
+
+# Two-point trim at 25 and 85 C. Each trim reading is the mean of 16
+# plain 4096-clock readings, given the resolution bound of one reading
+# (0.1 C rms, quantisation and noise) as seeded random error, and the
+# die sits 0.1 C above the 85 C that the tester records.
+TRIM2_C = 85.0
+TEST_TEMPERATURE_ERROR_C = 0.1
+TRIM_READINGS = 16
+READING_RMS_C = 0.1
+TRIM_SEED = 1
 
 # Error conversions are long enough that the residue-corrected count
 # leaves no quantisation: only the DEM cycle cut at the end remains. The
@@ -61,6 +72,22 @@ def errors(run, blocks):
     return error, {name: np.array(means) for name, means in mu.items()}
 
 
+def two_point_errors(run, temperatures, error):
+    """Error after a two-point trim whose readings carry their own error."""
+    sample = int(run.seed) if run.seed else 0
+    rng = np.random.default_rng([TRIM_SEED, sample])
+    spread = READING_RMS_C / np.sqrt(TRIM_READINGS)
+    first, second = rng.normal(0.0, spread, 2)
+    trimmed = {}
+    for name in ("swap_on", "plain"):
+        fitted = temperatures + error[name]
+        reading1 = float(np.interp(TRIM_C, temperatures, fitted)) + first
+        reading2 = float(np.interp(TRIM2_C + TEST_TEMPERATURE_ERROR_C, temperatures, fitted)) + second
+        trim = two_point(reading1, TRIM_C, reading2, TRIM2_C, modes=DEFAULT_MODES)
+        trimmed[name] = np.array([trim.temperature(value) for value in fitted]) - temperatures
+    return trimmed
+
+
 def interpolated(blocks, temperature, with_noise):
     """Parameters between grid points, emitters interpolated linearly."""
     values = parameters(blocks, 0, with_noise)
@@ -101,6 +128,7 @@ def main():
     if blocks.temperatures[trim] != TRIM_C:
         raise ModelError("the temperature grid lacks the trim point")
     trimmed = {name: value - value[trim] for name, value in error.items()}
+    two_point_trimmed = two_point_errors(run, blocks.temperatures, error)
 
     # parameter file of the trim point, for the controller bench
     sample = f", sample {run.seed}" if run.seed else ", nominal"
@@ -120,6 +148,10 @@ def main():
         "untrimmed_25c_swap_off_c": error["swap_off"][trim],
         "plain_trimmed_max_c": trimmed["plain"].max(),
         "plain_trimmed_min_c": trimmed["plain"].min(),
+        "two_point_max_c": two_point_trimmed["swap_on"].max(),
+        "two_point_min_c": two_point_trimmed["swap_on"].min(),
+        "two_point_plain_max_c": two_point_trimmed["plain"].max(),
+        "two_point_plain_min_c": two_point_trimmed["plain"].min(),
         "alpha": blocks.ratios["alpha"],
         "cu_ci1": blocks.ratios["cu_ci1"],
         "b": blocks.ratios["b"],
@@ -150,16 +182,18 @@ def main():
         print(f"{name} = {value:.6g}")
     for index, temperature in enumerate(blocks.temperatures):
         print(f"# trimmed error at {temperature:g} C: {trimmed['swap_on'][index]:+.4f} C, "
-              f"swap off {trimmed['swap_off'][index]:+.4f} C, plain 4096-clock count {trimmed['plain'][index]:+.4f} C")
+              f"swap off {trimmed['swap_off'][index]:+.4f} C, plain 4096-clock count {trimmed['plain'][index]:+.4f} C, "
+              f"two-point {two_point_trimmed['swap_on'][index]:+.4f} C")
 
     # curve for the datasheet's plots
     names = ("swap_on", "swap_off", "plain")
     rows = ["temperature_c,mu,untrimmed_c,trimmed_c,mu_swap_off,untrimmed_swap_off_c,trimmed_swap_off_c,"
-            "mu_plain,untrimmed_plain_c,trimmed_plain_c"]
+            "mu_plain,untrimmed_plain_c,trimmed_plain_c,two_point_c"]
     for index, temperature in enumerate(blocks.temperatures):
         cells = [f"{temperature:g}"]
         for name in names:
             cells += [f"{mu[name][index]:.8f}", f"{error[name][index]:.5f}", f"{trimmed[name][index]:.5f}"]
+        cells.append(f"{two_point_trimmed['swap_on'][index]:.5f}")
         rows.append(",".join(cells))
     (run.folder / "curve.csv").write_text("\n".join(rows) + "\n")
 

@@ -1,6 +1,6 @@
 * wetherm model block run, emitter voltages of every DEM pattern over temperature
 * ---------------------------------------------------------------------------
-* frontend.sp    bias core and front end, sixteen DEM patterns, 125 to -40 C
+* frontend.sp    bias core and front end, sixteen DEM patterns, hot to cold
 * ---------------------------------------------------------------------------
 
 .include @HEADER@
