@@ -5,7 +5,7 @@ wetherm: BJT temperature sensor for SKY130
 1 Description
 =============
 
-wetherm is a temperature sensor IP for SKY130 microcontrollers. It reads die temperature from -40 to 125 C with a one-point offset trim at 25 C, from a 1 MHz clock and one supply of 1.62 to 1.98 V.
+wetherm is a temperature sensor IP for SKY130 microcontrollers. It reads die temperature from -40 to 125 C with a one-point offset trim at 25 C or a two-point trim at 25 and 85 C, from a 1 MHz clock and one supply of 1.62 to 1.98 V.
 
 Two substrate PNPs (pnp_05v5_W3p40L3p40), Q_L and Q_R, are biased at I_B and 7·I_B. The currents come from eight equal PMOS cascode sources that a DEM pointer rotates between the two branches, so the ratio averaged over eight steps is exactly 7. A PTAT bias core sets I_B = VT·ln 8 / R_B, about 1 µA at 25 C. A fully differential second-order switched-capacitor modulator balances α·ΔVBE against VBE_R, and the mean of its bitstream is
 
@@ -228,20 +228,41 @@ The sensor's modes are listed below. Each is a controller input that is latched 
      - on
      - Q_L and Q_R exchange roles over the DEM cycles, so their mismatch cancels to first order
 
-With the swap on, the swap state follows 0, 1, 1, 0 over four DEM cycles and changes only where the pointer completes its eight steps. In swap state 1 the controller drives the DEM lines one-cold, so source k feeds Q_R and the other seven feed Q_L. The modulator then exchanges the α bank's ph1 and ph2 levels (VBE_L in ph1, VBE_R in ph2), takes VBE from VBE_L, and holds an unselected α bank at VBE_L. swap moves with dem after ph1 rises and before ph1s, when every input-plate switch is open, so no input plate moves while ph2 is high. Q_R, which falls from 7·I_B to I_B at a swap, settles to 25 µV within 175 ns at slow (swap_settling, 40 samples, the CI run of 720db56), well inside ph1. When a conversion starts, the pointer, the swap state and the DEM-cycle counter return to their first values, so every conversion runs the same sequences.
+With the swap on, the swap state follows 0, 1, 1, 0 over four DEM cycles and changes only where the pointer completes its eight steps. In swap state 1 the controller drives the DEM lines one-cold, so source k feeds Q_R and the other seven feed Q_L. The modulator then exchanges the α bank's ph1 and ph2 levels (VBE_L in ph1, VBE_R in ph2), takes VBE from VBE_L, and holds an unselected α bank at VBE_L. swap moves with dem after ph1 rises and before ph1s, when every input-plate switch is open, so no input plate moves while ph2 is high. Q_R, which falls from 7·I_B to I_B at a swap, settles to 25 µV within 175 ns at slow (swap_settling, 40 samples, the CI run of d2a05f0), well inside ph1. When a conversion starts, the pointer, the swap state and the DEM-cycle counter return to their first values, so every conversion runs the same sequences.
 
-The temperature is read as
+The temperature is read by the decoder from a count and its clocks, or from a bitstream file. Its polynomial is fitted to the nominal die at tt from -70 to 155 C, 30 C past the operating range on either side, so that every die of the untrimmed spread decodes. A mean outside 0.3361 to 0.6529 is refused with those bounds in the message.
+
+A trim is taken at one or two test temperatures for one set of modes, and is stored in a trim file with one row for each set of modes. A code is decoded with the trim of its own modes, and a code whose modes have no trim is refused. The two trims are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim
+     - Test temperatures
+     - Corrects
+     - Refused
+   * - One-point
+     - 25 C
+     - offset, T = T1 + (T_fit − R1)
+     - a reading outside the decoder's range
+   * - Two-point
+     - 25 and 85 C
+     - offset and gain, T = T1 + g·(T_fit − R1) with g = (T2 − T1)/(R2 − R1)
+     - test temperatures less than 10 C apart, a gain correction beyond ±5%, a reading outside the decoder's range
+
+R1 and R2 are the decoder's untrimmed readings at the test temperatures T1 and T2. Errors e1 and e2 of the two readings reach a reading at T as e1·(1 − x) + e2·x with x = (T − 25)/60, 2.08 and -1.08 times at -40 C. Each trim reading should therefore be the mean of 16 conversions of 4096 clocks, given to the decoder as the summed count over 65536 clocks, which brings one reading's resolution of 0.046 to 0.065 C rms to under 0.02 C. The commands are
 
 .. code-block:: none
 
-   python3 -m wetherm --count COUNT --clocks 4096 --offset OFFSET
+   python3 -m wetherm --write-trim trim.txt --point 25 COUNT/65536 --point 85 COUNT/65536 --modes swap=on
+   python3 -m wetherm --count COUNT --clocks 4096 --trim trim.txt --modes swap=on
 
-where OFFSET is the reading at 25 C less 25. A bitstream file can be given in place of the count.
+with one --point for a one-point trim. A bitstream file can be given in place of a count, and --offset still applies a one-point offset without a trim file.
 
 5 Electrical characteristics
 ============================
 
-The table below gives every row of the specification and of the project, with the worst figure over the corners, temperatures and mismatch samples that the row names. The view says whether the figure comes from the real-number model, the schematic or the extracted front end. Every figure comes from `.ci/run` on a clean clone of commit 720db56 on 2026-12-24, with an empty HOME, with the PNP swap on. The front end is simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. The table is written from that run's sign-off reports by scripts/datasheet_table.py.
+The table below gives every row of the specification and of the project, with the worst figure over the corners, temperatures and mismatch samples that the row names. The view says whether the figure comes from the real-number model, the schematic or the extracted front end. Every figure comes from `.ci/run` on a clean clone of commit d2a05f0 on 2026-12-24, with an empty HOME, with the PNP swap on. The front end is simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. The table is written from that run's sign-off reports by scripts/datasheet_table.py.
 
 .. include:: datasheet_rows.rst
 
@@ -281,12 +302,12 @@ The circuit bench runs the whole sensor for 128 clocks at each corner and temper
 
 The residue-corrected difference changes from its 25 C value by at most 0.0026 count (slow, 125 C against 25 C), and the row at ff, 1.62 V and 125 C reads +0.0105 count. The supply current over a conversion is 77.9 µA at tt and 25 C, where the specification states it, and 51.4 to 123.6 µA over the other corners and temperatures, because every bias follows the PTAT I_B.
 
-The model rows use a 1024-clock conversion at every 5 C from -40 to 125 C with the swap on, with the count corrected by the first integrator's residue, and a trim of the offset at 25 C. The plain 4096-clock count that the product gives reads -0.58 to +0.53 C after the same trim (mean ± 3σ, slow and fast), and with the swap off the residue-corrected error reaches -1.20 to +1.39 C. At tt without mismatch the untrimmed error is 0.002 C, because the decoder is fitted to the same bias core and front end. The resolution, 0.049 to 0.075 C rms over the corners, is an estimate: the noise of the front end and OTA1 is taken from .noise and injected as seeded random values in the model, and quantisation dominates it.
+The model rows use a 1024-clock conversion at every 5 C from -40 to 125 C with the swap on, with the count corrected by the first integrator's residue, and a trim of the offset at 25 C. The plain 4096-clock count that the product gives reads -0.58 to +0.53 C after the same trim (mean ± 3σ, slow and fast), and with the swap off the residue-corrected error reaches -1.20 to +1.39 C. At tt without mismatch the untrimmed error is 0.002 C, because the decoder is fitted to the same bias core and front end. After a two-point trim at 25 and 85 C the error is -0.30 to +0.28 C (mean ± 3σ) at every corner. There each trim reading is the mean of 16 readings, given the 0.1 C rms resolution bound of one reading as a seeded error of 0.025 C rms, and the die sits 0.1 C above the 85 C that the tester records. Those errors, drawn alike at every corner, set most of the figure, because the swap leaves little but gain in the one-point error. The resolution, 0.046 to 0.065 C rms over the corners, is an estimate: the noise of the front end and OTA1 is taken from .noise and injected as seeded random values in the model, and quantisation dominates it.
 
 6 Typical curves
 ================
 
-The curves below come from the CI run of 720db56. Figure 1 gives μ and the trimmed error against temperature at each corner, as the mean and the mean ± 3σ over 30 mismatch samples of the model with the swap on (scripts/plot_datasheet.py). The trim removes the error at 25 C, and the PNP swap removes most of the spread that grew away from it, from the mismatch of Q_L against Q_R.
+The curves below come from the CI run of d2a05f0. Figure 1 gives μ and the trimmed error against temperature at each corner, as the mean and the mean ± 3σ over 30 mismatch samples of the model with the swap on (scripts/plot_datasheet.py). The trim removes the error at 25 C, and the PNP swap removes most of the spread that grew away from it, from the mismatch of Q_L against Q_R.
 
 .. figure:: datasheet_error.png
 
@@ -324,7 +345,7 @@ MIM capacitors set α
 8 Limitations
 =============
 
-The following figures miss their targets in the CI run of 720db56, and each stands in signoff/pending.
+The following figures miss their targets in the CI run of d2a05f0, and each stands in signoff/pending.
 
 - OTA1's input offset, as mean ± 3σ over 20 samples, reaches -7.1 mV at slow against the error budget's ±1.5 mV. Three recorded attempts showed it out of reach with pfet_01v8_lvt input devices that the first integrator can drive. The offset charge is the same in every clock, so the trim takes it, and the trimmed-error rows are met with it.
 - The bias op-amp's offset, referred by sizing/size_bias.py, is worth about 0.4 C at 3σ against 0.2 C in the error budget, and its tail has no headroom left at ss, 1.62 V and 125 C.

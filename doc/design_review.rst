@@ -189,8 +189,13 @@ The plan's section 8 was reviewed before the modes were built, and the CI job an
    * - B3
      - A mode changed between conversions, or in the middle of one, would be read with a trim made in another set of modes
      - medium
-     - swap_en is latched at CLEAR and reported as count_swap beside the count; the decoder's one trim per set of modes is pending (b3_decoder_modes)
-     - logic_bench changes swap_en in the middle of a conversion, both ways, and checks that it takes effect at the next CLEAR and that count_swap reports it (0 failures, the CI run on a clean clone of e23592a); the decoder's refusal of a code whose set of modes has no trim is not built yet
+     - swap_en is latched at CLEAR and reported as count_swap beside the count; the decoder keeps one trim per set of modes in its trim file and refuses a code whose set has none (wetherm/trim.py)
+     - logic_bench changes swap_en in the middle of a conversion, both ways, and checks that it takes effect at the next CLEAR and that count_swap reports it (0 failures, the CI run on a clean clone of d2a05f0); tests/test_trim.py decodes a code taken with the swap off against a trim taken with it on, through the function, which fails with a message that names both sets, and through the command line, which exits 2 with that message (passes in the same run)
+   * - B5
+     - A two-point trim carries the error of its two readings into every reading, 2.08 and -1.08 times at -40 C, and the error of its 85 C test temperature with them
+     - medium
+     - Each trim reading is the mean of 16 conversions of 4096 clocks (the datasheet's procedure); the model bench gives each trim reading that error and the 85 C point a 0.1 C error
+     - error_two_point_high and error_two_point_low at ±0.5 C over 30 samples at every corner: +0.28 and -0.30 C at slow (the CI run on a clean clone of d2a05f0); tests/test_trim.py checks the trim's answer, the points in either order, and refusals of test temperatures less than 10 C apart, of a gain correction beyond 5% and of a reading outside the decoder's range (passes in the same run)
    * - G3
      - The accuracy rows read a residue-corrected 1024-clock count, which the product cannot read
      - medium
@@ -201,6 +206,11 @@ The plan's section 8 was reviewed before the modes were built, and the CI job an
      - medium
      - The second run leaves out the nets that a voltage source or a controller bridge sets (design notes 1.62)
      - `make warmup` at commit e23592a with the swap on: first conversion 60 (ideal count 60.592) against the settled 61 (ideal count 60.588), within one count
+   * - H4
+     - The decoder refused dies whose untrimmed reading ran past its range (3 of 100 samples of seed 7 at slow near 125 C), and its refusal named the fitted range, not the bounds it applied
+     - high
+     - The decoder's polynomial is fitted from -70 to 155 C at fifth degree, mu 0.3361 to 0.6529 (`make fit`, design notes 1.66), and a refusal names its bounds in mu and in C
+     - tests/test_decode.py decodes mu at -60 and 145 C within 0.01 C and checks the refusal's bounds (passes in the CI run on a clean clone of d2a05f0); the model bench at 2846f3b over 100 samples of seed 7 at slow and fast decodes every die with the swap on and off, 13.6 C inside either bound at slow; in the CI run of d2a05f0 every one of the 90 samples decodes, with an untrimmed error of up to 12.9 C
    * - H5
      - At ff, 1.62 V and 125 C the solver flipped the comparator's latch in reset and the whole circuit stopped
      - high

@@ -1,6 +1,6 @@
 # wetherm
 
-wetherm is a BJT temperature sensor IP for SKY130 microcontrollers. It reads die temperature from -40 to 125 C after a one-point trim at 25 C. Two substrate PNPs (pnp_05v5) are biased at I_B and 7·I_B by eight equal PMOS cascode sources that rotate between the branches (dynamic element matching), and the two PNPs exchange roles over the DEM cycles (the PNP swap). A fully differential second-order switched-capacitor modulator balances α·ΔVBE against VBE, both taken from the emitter at 7·I_B. The mean of its bitstream is
+wetherm is a BJT temperature sensor IP for SKY130 microcontrollers. It reads die temperature from -40 to 125 C after a one-point trim at 25 C, or a two-point trim at 25 and 85 C. Two substrate PNPs (pnp_05v5) are biased at I_B and 7·I_B by eight equal PMOS cascode sources that rotate between the branches (dynamic element matching), and the two PNPs exchange roles over the DEM cycles (the PNP swap). A fully differential second-order switched-capacitor modulator balances α·ΔVBE against VBE, both taken from the emitter at 7·I_B. The mean of its bitstream is
 
     mu = alpha·dVBE / (VBE + alpha·dVBE)
 
@@ -27,9 +27,16 @@ The sensor's modes are controller inputs, latched when a conversion starts and r
 |---|---|---|---|
 | PNP swap | swap_en | on | Q_L and Q_R exchange roles over the DEM cycles in the sequence 0, 1, 1, 0, with the DEM lines one-cold in swap state 1, so the mismatch of Q_L against Q_R cancels to first order |
 
+The decoder keeps one trim for each set of modes in a trim file and refuses a code whose modes have no trim. Each trim reading is the mean of 16 conversions of 4096 clocks, given as the summed count over 65536 clocks, because the two-point trim carries its readings' error into every reading (design review B5). The trims are listed below.
+
+| Trim | Test temperatures | Corrects | Refused |
+|---|---|---|---|
+| One-point | 25 C | offset, T = T1 + (T_fit − R1) | a reading outside the decoder's range |
+| Two-point | 25 and 85 C | offset and gain, T = T1 + g·(T_fit − R1), g = (T2 − T1)/(R2 − R1) | test temperatures less than 10 C apart, a gain correction beyond ±5%, a reading outside the decoder's range |
+
 ## 2 Results
 
-The figures below come from `.ci/run` on a clean clone of commit 720db56 on 2026-12-24, with an empty HOME and nothing else running on the machine. That run ended in SIGNOFF OPEN, with OTA1's offset, a project row that three recorded attempts show out of reach (doc/records), as its only failing item. It took 26 minutes of wall time and 141.1 CPU minutes on 8 cores, against the plan's 150, but later runs of the same work took up to 164.9 (section 3 and signoff/pending); every row's figure was the same as in the CI run of e23592a, whose tree differs from 720db56 only in comments, docs and the `make conversion` line of the Makefile. The front end is simulated from its extracted layout (capacitance only) in every bench, the other blocks are schematics with estimated wire loads, and the accuracy rows come from the real-number model fed by block simulations at each corner and sample. The PNP swap is on in the circuit bench and the model. The datasheet (doc/datasheet.rst) gives every row with its view.
+The figures below come from `.ci/run` on a clean clone of commit d2a05f0 on 2026-12-24, with an empty HOME and nothing else running on the machine. That run ended in SIGNOFF OPEN, with OTA1's offset, a project row that three recorded attempts show out of reach (doc/records), as its only failing item. It took 29 minutes of wall time and 152.7 CPU minutes on 8 cores, against the plan's 150 (section 3 and signoff/pending). The circuit bench's figures are the same as in the CI run of 720db56, and the model's moved with the decoder's wider fit. The front end is simulated from its extracted layout (capacitance only) in every bench, the other blocks are schematics with estimated wire loads, and the accuracy rows come from the real-number model fed by block simulations at each corner and sample. The PNP swap is on in the circuit bench and the model. The datasheet (doc/datasheet.rst) gives every row with its view.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -43,8 +50,9 @@ The figures below come from `.ci/run` on a clean clone of commit 720db56 on 2026
 | agreement | at most 2 counts | 1 count | tt and slow, worst of nine |
 | supply_current | at most 100 uA | 77.9 uA | tt, 25 C |
 | error_trimmed_high | within ±2.5 C, mean ± 3 sigma | +0.43 C | 30 seeds at each corner, model, swap on |
-| error_trimmed_low | within ±2.5 C, mean ± 3 sigma | -0.54 C | 30 seeds at each corner, model, swap on |
-| error_trimmed_high and _low, stretch | within ±1.0 C | +0.43 C, -0.54 C | met with the swap on |
+| error_trimmed_low | within ±2.5 C, mean ± 3 sigma | -0.53 C | 30 seeds at each corner, model, swap on |
+| error_trimmed_high and _low, stretch | within ±1.0 C | +0.43 C, -0.53 C | met with the swap on |
+| error_two_point_high and _low (project rows) | within ±0.5 C, mean ± 3 sigma | +0.28 C, -0.30 C | slow, 30 seeds at each corner, model, swap on, trim at 25 and 85 C with reading and test-temperature errors |
 | error_untrimmed (stretch, printed) | none | 12.9 C | worst of 90 samples, model |
 | resolution (stretch) | at most 0.1 C | 0.065 C | slow, model, noise estimated from .noise |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | controller bench around the model in Icarus |
@@ -56,15 +64,15 @@ The figures below come from `.ci/run` on a clean clone of commit 720db56 on 2026
 | ota1_offset (project row) | within ±1.5 mV, mean ± 3 sigma | -7.1 mV | slow, 20 seeds at each corner; out of reach after three recorded attempts |
 | residue_agreement (project row) | within ±0.025 count | +0.0099 count | worst of nine |
 | function_fast_low_supply, residue_agreement_fast_low_supply (project rows) | at most 2 counts, within ±0.025 count | 0.45 counts, +0.0105 count | ff, 1.62 V, 125 C with the fast corner's passives |
-| fit_typical (project row) | at most 0.1 C | 0.002 C | tt, model without mismatch |
+| fit_typical (project row) | at most 0.1 C | 0.0024 C | tt, model without mismatch |
 
-The model bench prints, beside the locked rows, the same errors with the swap off and the trimmed error of the plain 4096-clock count that the product gives, over the same 30 samples. The table below gives mean - 3 sigma of the lowest and mean + 3 sigma of the highest trimmed error at each corner, and the largest untrimmed error of any sample.
+The model bench prints, beside the locked rows, the same errors with the swap off, the trimmed error of the plain 4096-clock count that the product gives, and the error after the two-point trim, over the same 30 samples. The two-point trim takes readings at 25 and 85 C, each the mean of 16 readings given the resolution bound of 0.1 C rms as a seeded error (0.025 C rms), with the die 0.1 C above the 85 C that the tester records. The same seeds serve every corner, and those errors set most of the two-point figure. The table below gives mean - 3 sigma of the lowest and mean + 3 sigma of the highest trimmed error at each corner, and the largest untrimmed error of any sample.
 
-| Corner | Trimmed, swap on | Trimmed, swap off | Plain 4096-clock count, swap on | Untrimmed, swap on / off |
-|---|---|---|---|---|
-| tt | -0.28 / +0.20 C | -1.10 / +1.16 C | -0.38 / +0.38 C | 10.2 / 10.0 C |
-| slow | -0.54 / +0.27 C | -1.20 / +1.05 C | -0.58 / +0.41 C | 12.9 / 12.9 C |
-| fast | -0.23 / +0.43 C | -1.16 / +1.39 C | -0.38 / +0.53 C | 8.5 / 8.8 C |
+| Corner | Trimmed, swap on | Trimmed, swap off | Plain 4096-clock count, swap on | Two-point, swap on | Untrimmed, swap on / off |
+|---|---|---|---|---|---|
+| tt | -0.28 / +0.20 C | -1.10 / +1.16 C | -0.38 / +0.38 C | -0.30 / +0.28 C | 10.2 / 10.0 C |
+| slow | -0.53 / +0.27 C | -1.20 / +1.05 C | -0.58 / +0.41 C | -0.30 / +0.28 C | 12.9 / 12.9 C |
+| fast | -0.23 / +0.43 C | -1.16 / +1.39 C | -0.38 / +0.53 C | -0.30 / +0.28 C | 8.5 / 8.8 C |
 
 The circuit bench gave the following counts in that run, with the model's count beside each and the difference of the two after the first integrator's final residue is added to each.
 
@@ -93,7 +101,7 @@ Every row and part of the specification is built: the transistor blocks at every
 | Analog top | circuits/wetherm_analog.sp | Wiring of the blocks above, with sel tied to bs and the swap line to the modulator. |
 | Controller | rtl/wetherm_ctrl.sv | Working in the whole circuit through d_cosim, with the PNP swap (swap_en latched when a conversion starts, the sequences returned there), with a self-checking bench around the model and a reset test (rtl/wetherm_ctrl_tb.sv, rtl/wetherm_ctrl_reset_tb.sv, benches/logic.py), and routed by the stock OpenROAD flow (flow/, benches/flow.py). |
 | Model | model/ | Real-number model (model/wetherm_model.sv) fed by block runs at the corner and sample (model/blocks.py, model/decks/), with the emitters of all sixteen DEM patterns from one front-end run, its bench (benches/model.py) with the swap on and off, and tests that include back-to-back conversions from an unaligned state. |
-| Decoder | wetherm/ | Count or bitstream to μ and temperature, with tests. Its polynomial is fitted to the bias core and extracted front end at tt by `make fit`. |
+| Decoder | wetherm/ | Count or bitstream to μ and temperature, one- and two-point trims kept per set of modes (wetherm/trim.py), with tests. Its fifth-degree polynomial is fitted to the bias core and extracted front end at tt from -70 to 155 C by `make fit`, so that every die of the untrimmed spread decodes, and a refusal names its bounds. |
 | Sizing | sizing/ | gm/ID tables and a sizing script for every block, each checked against its netlist. |
 
 The drawn front end is shown below (doc/wetherm_frontend.png, made by scripts/plot_frontend.py).
@@ -106,11 +114,11 @@ The following do not meet a target of the plan, and each stands in signoff/pendi
 - The bias op-amp's offset is worth about 0.4 C at 3 sigma after trim, against the error budget's 0.2 C, and its tail has no headroom left at ss, 1.62 V, 125 C.
 - Each OTA draws about 30 uA at tt and 25 C, against budgets of 20 and 10 uA, and every bias follows the PTAT I_B. The specification's limit at tt and 25 C is met.
 - At ff, 1.62 V and 125 C the OTA's gain averaged over a swing of ±0.4 V is 69.6 dB.
-- The circuit bench took 6.2 to 8.6 CPU minutes a run in the CI run of 720db56 and 7.1 to 10.3 in that of ad9b158, against the plan's 3. Five CI runs of the same simulations on this machine, with nothing else running, took 141.1 (720db56), 133.2 (47cf1da), 155.3 (d9fb18f), 158.6 (ad9b158) and 164.9 (669732a) CPU minutes against the plan's 150, with every row's figure the same: the host's speed moves the total by more than the margin (doc/bench_durations.rst gives the run of ad9b158). It runs on KLU with the clock started after the supply ramp (doc/design_notes.rst 1.57). Every setting tried that cuts the time points by a third or more, on the Gear method, damped the comparator's regeneration and left decisions to the solver's rounding (1.56, 1.57). Trapezoidal integration took less than half the time, but it rang on the switched nodes or, damped, took d_cosim back in time at edges of ph1. Its time-out is 90 minutes.
-- The comparator's NAND latch is left with both outputs high wherever the comparator ends an evaluation undecided, which the simulation gives at exactly balanced inputs (in the warm-up and at the first clock of a conversion) and, on the Gear method, at long time steps. The latch then settles by the solver's rounding when reset lifts both inputs. The circuit bench stops wherever bs moves while the comparator is in reset, and no run of the CI run of 1a5f62f did so. On KLU the solver also flipped the held latch in reset at ff, 1.62 V, 125 C and at tt, -40 C; route loads on bs and bs_b hold every CI point, but the cause is not explained (doc/design_notes.rst 1.61, 1.63, 1.64).
+- The circuit bench took 6.2 to 8.6 CPU minutes a run in the CI run of 720db56, 7.1 to 10.3 in that of ad9b158 and 7.1 to 9.0 in that of d2a05f0, against the plan's 3. Five CI runs of the same simulations on this machine, with nothing else running, took 141.1 (720db56), 133.2 (47cf1da), 155.3 (d9fb18f), 158.6 (ad9b158) and 164.9 (669732a) CPU minutes against the plan's 150, with every row's figure the same, so the host's speed moves the total by more than the margin. The CI run of d2a05f0, with the two-point trim and the wider decoder fit, took 152.7 (doc/bench_durations.rst). It runs on KLU with the clock started after the supply ramp (doc/design_notes.rst 1.57). Every setting tried that cuts the time points by a third or more, on the Gear method, damped the comparator's regeneration and left decisions to the solver's rounding (1.56, 1.57). Trapezoidal integration took less than half the time, but it rang on the switched nodes or, damped, took d_cosim back in time at edges of ph1. A looser truncation tolerance (xtrtol 10) took about a fifth off a run but flipped the latch at two of the nine points, and a start from a full-supply operating point flipped it at the same points (1.65). Its time-out is 90 minutes.
+- The comparator's NAND latch is left with both outputs high wherever the comparator ends an evaluation undecided, which the simulation gives at exactly balanced inputs (in the warm-up and at the first clock of a conversion) and, on the Gear method, at long time steps. The latch then settles by the solver's rounding when reset lifts both inputs. The circuit bench stops wherever bs moves while the comparator is in reset, and no run of the CI run of 1a5f62f did so. On KLU the solver also flipped the held latch in reset at ff, 1.62 V, 125 C and at tt, -40 C, and route loads on bs and bs_b hold every CI point (doc/design_notes.rst 1.61, 1.63, 1.64). The bench takes every rising edge of ph1 in a single time step of 0.3 to 1.5 ns, and the one flip read with the latch's nodes saved, at a longer step, fell in such a step (1.65).
 - The loop and int1 benches start the OTA common-mode feedback from initial conditions, and the second integrator's summing node settles slowly after power-up.
 
-The stretch bound of ±1.0 C on the trimmed error, missed before from the mismatch of Q_L against Q_R (doc/design_notes.rst 1.47), is met at every corner with the PNP swap on (doc/design_notes.rst 1.60). The design notes (doc/design_notes.rst) give each design failure with its cause and fix. The decoder does not yet keep a trim per set of modes, which stands in signoff/pending.
+The stretch bound of ±1.0 C on the trimmed error, missed before from the mismatch of Q_L against Q_R (doc/design_notes.rst 1.47), is met at every corner with the PNP swap on (doc/design_notes.rst 1.60). The design notes (doc/design_notes.rst) give each design failure with its cause and fix.
 
 ## 4 Commands
 
@@ -135,6 +143,13 @@ A count or a bitstream file is decoded by
     python3 -m wetherm --count 60 --clocks 128
     python3 -m wetherm tests/cases/stream_25c.txt
 
+A trim is made from readings at known temperatures (summed counts of 16 conversions, or bitstream files) and applied to codes of the same modes by
+
+    python3 -m wetherm --write-trim trim.txt --point 25 COUNT/65536 --point 85 COUNT/65536 --modes swap=on
+    python3 -m wetherm --count COUNT --clocks 4096 --trim trim.txt --modes swap=on
+
+with one --point for a one-point trim.
+
 The tests, pytest and the two sign-off runs, are
 
     make test
@@ -145,7 +160,7 @@ Other targets, all outside CI:
 
 | Target | What it does |
 |---|---|
-| `make fit` | Runs the model bench at tt without mismatch and fits the decoder to its front-end block runs (wetherm/coefficients.py, tests/cases/model_pair_tt.txt) |
+| `make fit` | Runs the model bench at tt without mismatch with its front-end sweep widened to -70 to 155 C, and fits the decoder to it (wetherm/coefficients.py, tests/cases/model_pair_tt.txt) |
 | `make sizing` | Runs every sizing script against its netlist; it fails today on the two bias findings above |
 | `make logic`, `make flow` | The controller benches in Icarus, and the controller through the OpenROAD flow (about 2 minutes) |
 | `make crossings` | Each block's shortest bench at the crossings, tabled in doc/crossings.rst (about 30 minutes on 4 cores) |
