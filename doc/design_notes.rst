@@ -608,7 +608,7 @@ The loads of 1.61 therefore neither caused the stop nor prevented it, and the fl
 1.65 Circuit bench: the rising phase edges in one time step
 ----------------------------------------------------------
 
-The waves of the CI run on a clean clone of 669732a at tt and 25 C hold one time point about every 4 ns. Between the clock edges the step grows to the 20 ns largest step, and after each clock edge the solver takes about 70 points in the next 30 ns. Within those 30 ns it resolves the falling edges of ph1, ph2 and ph1c, which follow the clock's breakpoint, in steps of about 0.05 ns. It does not resolve the rising edge of ph1, which comes 8 to 17 ns later at the end of the non-overlap gap, after the step has grown back. At all ten points of that run, each of the 131 rising edges of ph1 in the conversion went from under a quarter to over nine tenths of the supply within a single step, of 0.29 to 1.52 ns (0.44 to 0.97 ns at tt and 25 C). The rising edge of ph2 went the same way in a single step at 17 to 122 of its 132 edges, depending on the point.
+The waves of the CI run on a clean clone of 669732a at tt and 25 C hold one time point about every 4 ns. Between the clock edges the step grows to the 20 ns largest step, and after each clock edge the solver takes about 70 points in the next 30 ns. Within those 30 ns it resolves the falling edges of ph1, ph2 and ph1c, which follow the clock's breakpoint, in steps of about 0.05 ns. It does not resolve the rising edge of ph1, which comes 8 to 17 ns later at the end of the non-overlap gap, after the step has grown back. At all ten points of that run, each of the 131 rising edges of ph1 from the end of the warm-up went from under a quarter to over nine tenths of the supply within a single step, of 0.29 to 1.52 ns (0.44 to 0.97 ns at tt and 25 C). The rising edge of ph2 went the same way in a single step at 17 to 122 of its 132 edges, depending on the point.
 
 The held latch can flip within such a step. This was read in a copy of the deck with the latch's nodes saved, at tt and 125 C with ``xtrtol=10`` (see the tries below), where the bench had stopped at 26.5109 us in the warm-up. In the step from 26.51035 to 26.51120 us, ph1 went from 0.04 to 1.76 V, bs from 1.799 to 0.408 V and bs_b from 0.000 to 1.379 V. The NAND inputs sp and sn stayed at 1.790 and 1.806 V, the comparator's xp and xn at 1.798 V, VDD at 1.798 V, and no controller output moved. The stops of 1.61 and 1.64, at ff, 1.62 V, 125 C and at tt and -40 C, fell within 2 ns of a rising edge of ph1 while a reader of the phase generator switched; their steps were not read this way. In the step read here, Newton solved the end of a 0.85 ns step across a full-swing phase edge and landed in the latch's other stable state. The path by which the edge reaches the latch was not traced. The route loads of 1.61 and 1.63 held at the reference step, and the longer steps of ``xtrtol=10`` brought the flip back.
 
@@ -634,7 +634,7 @@ the same with ``xtrtol=14``                        held at fast and -40 C (resid
                                                    bs moved in reset twice at tt and 25 C (129.5112, 138.5112 us)
 =================================================  =====================================================================
 
-``xtrtol=10`` takes about a fifth off a run, but it flips the latch at two of the nine points, and its residue difference at slow and -40 C comes within 0.003 count of the row. In its waves the step that crosses the ph1 edge grew from 0.86 to 1.22 ns (median). The run from a full-supply operating point tested whether KLU's pivots, chosen at the first point with the supply at 0 V (1.64), caused the flips. It gives the reference's figures within 0.0002 count, and it flips the latch at the same points and settings as the ramp. A step that crosses a rising phase edge is enough to flip the latch, whichever pivots KLU holds.
+``xtrtol=10`` takes about a fifth off a run, but it flips the latch at two of the nine points, and its residue difference at slow and -40 C comes within 0.003 count of the row. In its waves the step that crosses the ph1 edge grew from 0.86 to 1.22 ns (median). The run from a full-supply operating point tested whether KLU's pivots, chosen at the first point with the supply at 0 V (1.64), caused the flips. It gives the reference's figures within 0.0002 count, and it flipped the latch where the ramp did, with ``xtrtol=10`` at fast and -40 C and tt and 125 C and with ``xtrtol=14`` at tt and 25 C, so KLU's first pivots are not what flips it.
 
 Resolving the rising edges would need steps of about 0.1 ns wherever they can fall, 8 to 17 ns after each clock edge at the ten points. A bench source with a breakpoint at every nanosecond of those windows would force such steps. By an estimate from ngspice's step rule after a breakpoint (a tenth of the gap, then doubling), not run, that adds about 100 points a clock to the 230 of today. It was not tried, because it makes the bench slower before any step setting could take that time back. The circuit bench therefore keeps its solver and step. With 1.52, 1.56 and 1.57 this is the fourth recorded round of speed tries, and every setting that cut a fifth or more of a run moved the figures or flipped the latch. circuit_cpu_time stays open at 7 to 10 CPU minutes a run.
 
