@@ -126,7 +126,7 @@ On a fresh machine with the kit and tools installed, the main job, one 128-clock
 
     make conversion
 
-As the first command in a fresh clone it builds the layout and installs the Python packages that it needs. It ran in a fresh clone of commit 2f68a3f with an empty HOME (8.1 CPU minutes for the circuit run, with the CI run sharing the machine), and printed the following. A 128-clock count moves in steps of about 5.5 C, so the plain count reads a few degrees off. The circuit bench also reads the first integrator's final residue, which the product cannot read, and the count plus that residue gives the reading that the charge balance sets.
+As the first command in a fresh clone it builds the layout and installs the Python packages that it needs. It ran in a fresh clone of commit 499ddc0 with an empty HOME and printed the following. A 128-clock count moves in steps of about 5.5 C, so the plain count reads a few degrees off. The circuit bench also reads the first integrator's final residue, which the product cannot read, and the count plus that residue gives the reading that the charge balance sets.
 
 ```
 count       = 60 of 128
@@ -135,7 +135,7 @@ temperature = 21.75 C from the count, in steps of 5.53 C a count
 residue     = +0.5950 count, the first integrator's final state
 corrected   = 60.5950 of 128, 25.04 C
 model       = 61 of 128, corrected 60.5882
-expected    = 60.5882 of 128 at 25 C by the decoder's fit
+expected    = 60.5881 of 128 at 25 C by the decoder's fit
 ```
 
 A count or a bitstream file is decoded by
@@ -160,7 +160,7 @@ Other targets, all outside CI:
 
 | Target | What it does |
 |---|---|
-| `make fit` | Runs the model bench at tt without mismatch with its front-end sweep widened to -70 to 155 C, and fits the decoder to it (wetherm/coefficients.py, tests/cases/model_pair_tt.txt) |
+| `make fit` | Runs the model bench at tt without mismatch with its front-end sweep widened to -70 to 155 C, and fits the decoder to it (wetherm/coefficients.py, tests/cases/model_pair_tt.txt). In a fresh clone of 499ddc0 it gave the committed coefficients again |
 | `make sizing` | Runs every sizing script against its netlist; it fails today on the two bias findings above |
 | `make logic`, `make flow` | The controller benches in Icarus, and the controller through the OpenROAD flow (about 2 minutes) |
 | `make crossings` | Each block's shortest bench at the crossings, tabled in doc/crossings.rst (about 30 minutes on 4 cores) |
