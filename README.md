@@ -66,7 +66,7 @@ The figures below come from `.ci/run` on a clean clone of commit d2a05f0 on 2026
 | function_fast_low_supply, residue_agreement_fast_low_supply (project rows) | at most 2 counts, within ±0.025 count | 0.45 counts, +0.0105 count | ff, 1.62 V, 125 C with the fast corner's passives |
 | fit_typical (project row) | at most 0.1 C | 0.0024 C | tt, model without mismatch |
 
-The model bench prints, beside the locked rows, the same errors with the swap off, the trimmed error of the plain 4096-clock count that the product gives, and the error after the two-point trim, over the same 30 samples. The two-point trim takes readings at 25 and 85 C, each the mean of 16 readings given the resolution bound of 0.1 C rms as a seeded error (0.025 C rms), with the die 0.1 C above the 85 C that the tester records. The same seeds serve every corner, and those errors set most of the two-point figure. The table below gives mean - 3 sigma of the lowest and mean + 3 sigma of the highest trimmed error at each corner, and the largest untrimmed error of any sample.
+The model bench prints, beside the locked rows, the same errors with the swap off, the trimmed error of the plain 4096-clock count that the product gives, and the error after the two-point trim, over the same 30 samples. The two-point trim takes readings at 25 and 85 C, each the mean of 16 readings given the resolution bound of 0.1 C rms as a seeded error (0.025 C rms), with the die 0.1 C above the 85 C that the tester records. The same seeds serve every corner, and those errors set most of the two-point figure. The one-point columns take their 25 C reading without such an error. The table below gives mean - 3 sigma of the lowest and mean + 3 sigma of the highest trimmed error at each corner, and the largest untrimmed error of any sample.
 
 | Corner | Trimmed, swap on | Trimmed, swap off | Plain 4096-clock count, swap on | Two-point, swap on | Untrimmed, swap on / off |
 |---|---|---|---|---|---|
