@@ -84,7 +84,7 @@ def two_point_errors(run, temperatures, error):
         reading1 = float(np.interp(TRIM_C, temperatures, fitted)) + first
         reading2 = float(np.interp(TRIM2_C + TEST_TEMPERATURE_ERROR_C, temperatures, fitted)) + second
         trim = two_point(reading1, TRIM_C, reading2, TRIM2_C, modes=DEFAULT_MODES)
-        trimmed[name] = np.array([trim.temperature(value) for value in fitted]) - temperatures
+        trimmed[name] = trim.temperature(fitted) - temperatures
     return trimmed
 
 

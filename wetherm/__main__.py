@@ -47,15 +47,17 @@ def decode(options, parser):
     if options.trim and options.offset:
         raise DecodeError("give either --offset or --trim")
     if options.count is not None:
-        count, clocks = options.count, options.clocks
+        bits = None
     elif options.stream:
         bits = read_stream(options.stream)
-        count, clocks = int(bits.sum()), len(bits)
     else:
         parser.error("give a bitstream file or --count")
 
     trim = select(read_trims(options.trim), options.modes) if options.trim else None
-    result = decode_count(count, clocks, options.offset)
+    if bits is None:
+        result = decode_count(options.count, options.clocks, options.offset)
+    else:
+        result = decode_stream(bits, options.offset)
     print(f"count       = {result['count']} of {result['clocks']}")
     print(f"mu          = {result['mu']:.6f}")
     print(f"temperature = {result['temperature_c']:.2f} C")

@@ -53,18 +53,24 @@ def decode_count(count, clocks, offset_c=0.0):
             "temperature_c": temperature_from_mu(mu, offset_c)}
 
 
+def read_headed(path, header, error=DecodeError):
+    """Path and lines of a text file whose first line is the header."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or lines[0].strip() != header:
+        raise error(f"{path}: first line is not '{header}'")
+    return path, lines
+
+
 def read_stream(path):
     """Read a bitstream file: a header line, a clocks line, then the bits.
 
     The file holds 'wetherm bitstream', then 'clocks = N', then N digits 0
     or 1 in the order the comparator decided them, with any white space.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise DecodeError(f"{path}: no such file")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines or lines[0].strip() != HEADER:
-        raise DecodeError(f"{path}: first line is not '{HEADER}'")
+    path, lines = read_headed(path, HEADER)
     if len(lines) < 2 or not lines[1].replace(" ", "").startswith("clocks="):
         raise DecodeError(f"{path}: second line is not 'clocks = N'")
     try:

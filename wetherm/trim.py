@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass, fields
 from pathlib import Path
 
-from .decode import TEMPERATURE_RANGE, DecodeError, decode_count, decoder_range
+from .decode import TEMPERATURE_RANGE, DecodeError, decode_count, decoder_range, read_headed
 
 HEADER = "wetherm trim"
 
@@ -150,12 +150,7 @@ def write_trims(path, trims):
 
 
 def read_trims(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TrimError(f"{path}: no such file")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines or lines[0].strip() != HEADER:
-        raise TrimError(f"{path}: first line is not '{HEADER}'")
+    path, lines = read_headed(path, HEADER, TrimError)
     trims = []
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip() or line.lstrip().startswith("#"):
