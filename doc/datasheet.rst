@@ -13,7 +13,7 @@ Two substrate PNPs (pnp_05v5_W3p40L3p40), Q_L and Q_R, are biased at I_B and 7·
 
    \mu = \frac{\alpha \, \Delta V_{BE}}{V_{BE} + \alpha \, \Delta V_{BE}}
 
-with α = 13 set by a ratio of cap_mim_m3_1 unit capacitors, and VBE and ΔVBE taken from the emitter at 7·I_B. A SystemVerilog controller sequences a conversion, steps the DEM pointer after every clock whose decision was 0, exchanges the roles of Q_L and Q_R over the DEM cycles (the PNP swap), and counts the ones into a 13-bit code. The decoder (Python package ``wetherm``) turns a count or a bitstream into μ and temperature through a cubic fit, less the offset found at 25 C.
+with α = 13 set by a ratio of cap_mim_m3_1 unit capacitors, and VBE and ΔVBE taken from the emitter at 7·I_B. A SystemVerilog controller sequences a conversion, steps the DEM pointer after every clock whose decision was 0, exchanges the roles of Q_L and Q_R over the DEM cycles (the PNP swap), and counts the ones into a 13-bit code. The decoder (Python package ``wetherm``) turns a count or a bitstream into μ and temperature through a fifth-degree polynomial fit, less the offset found at 25 C.
 
 The IP contains the following blocks.
 
@@ -265,6 +265,8 @@ with one --point for a one-point trim. A bitstream file can be given in place of
 The table below gives every row of the specification and of the project, with the worst figure over the corners, temperatures and mismatch samples that the row names. The view says whether the figure comes from the real-number model, the schematic or the extracted front end. Every figure comes from `.ci/run` on a clean clone of commit d2a05f0 on 2026-12-24, with an empty HOME, with the PNP swap on. The front end is simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. The table is written from that run's sign-off reports by scripts/datasheet_table.py.
 
 .. include:: datasheet_rows.rst
+
+The int1_settling figure comes from the int1 bench, which starts each OTA's common-mode feedback near balance from initial conditions. In a conversion after the warm-up, the first ph2 after int_rst falls settles more slowly, close to the 400 ns limit at slow.
 
 The circuit bench runs the whole sensor for 128 clocks at each corner and temperature, and the model beside it, fed by that run's own block simulations. The table below gives the circuit's count, the model's count, and their difference after the first integrator's final residue is added to each (the row residue_agreement), from the same run.
 

@@ -20,12 +20,12 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - First-integrator settling reaches about 600 ns at the slow corner with a 30 uS OTA
      - high
      - Cu = 50 fF; OTA1 sized for at least 45 uS at ss, 1.62 V, 125 C (the OTA's first cut is sized to 47.8 uS there by its sizing script)
-     - int1_settling at every corner; met, worst 348 ns at slow (the CI run on a clean clone of commit ddf2357); int1 once at the crossing ss, 1.62 V, 125 C with res and cap high, 344 ns (doc/crossings.rst, commit 4689a28)
+     - int1_settling at every corner; slow, int1 bench from initial conditions; a conversion's first ph2 settles close to the limit; int1 once at the crossing ss, 1.62 V, 125 C with res and cap high, 344 ns (doc/crossings.rst, commit 4689a28)
    * - R2
      - VBE sampled from Q_L cannot recover within ph2
      - high
      - VBE taken from Q_R at 7 I_B; alpha = 13
-     - int1_settling, bs = 1 step at -40 C; met (part of the 348 ns worst at slow, the CI run on a clean clone of commit ddf2357)
+     - int1_settling, bs = 1 step at -40 C; slow, int1 bench from initial conditions; a conversion's first ph2 settles close to the limit
    * - R3
      - A straight C_ff makes the second-order loop unstable
      - high

@@ -44,7 +44,7 @@ The figures below come from `.ci/run` on a clean clone of commit d2a05f0 on 2026
 | swap_settling (project row) | at most 490 ns | 175 ns | slow, the emitter that falls to I_B at a swap, 40 seeds at each corner |
 | bias_phase_margin | at least 55 deg | 67.3 deg | fast |
 | bias_startup | at most 20 us | 5.1 us | slow |
-| int1_settling | at most 400 ns | 346 ns | slow |
+| int1_settling | at most 400 ns | 346 ns | slow, int1 bench from initial conditions; a conversion's first ph2 settles close to the limit |
 | function_typical | at most 2 counts | 0.59 counts | tt, 25 C |
 | function_corners | at most 2 counts | 0.65 counts | tt, 125 C, worst of nine |
 | agreement | at most 2 counts | 1 count | tt and slow, worst of nine |
