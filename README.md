@@ -114,7 +114,7 @@ The following do not meet a target of the plan, and each stands in signoff/pendi
 - The bias op-amp's offset is worth about 0.4 C at 3 sigma after trim, against the error budget's 0.2 C, and its tail has no headroom left at ss, 1.62 V, 125 C.
 - Each OTA draws about 30 uA at tt and 25 C, against budgets of 20 and 10 uA, and every bias follows the PTAT I_B. The specification's limit at tt and 25 C is met.
 - At ff, 1.62 V and 125 C the OTA's gain averaged over a swing of ±0.4 V is 69.6 dB.
-- The circuit bench took 6.2 to 8.6 CPU minutes a run in the CI run of 720db56, 7.1 to 10.3 in that of ad9b158 and 7.1 to 9.0 in that of d2a05f0, against the plan's 3. Five CI runs of the same simulations on this machine, with nothing else running, took 141.1 (720db56), 133.2 (47cf1da), 155.3 (d9fb18f), 158.6 (ad9b158) and 164.9 (669732a) CPU minutes against the plan's 150, with every row's figure the same, so the host's speed moves the total by more than the margin. The CI run of d2a05f0, with the two-point trim and the wider decoder fit, took 152.7 (doc/bench_durations.rst), and that of 123b871, a later commit with every row's figure the same, took 161.4. It runs on KLU with the clock started after the supply ramp (doc/design_notes.rst 1.57). Every setting tried that cuts the time points by a third or more, on the Gear method, damped the comparator's regeneration and left decisions to the solver's rounding (1.56, 1.57). Trapezoidal integration took less than half the time, but it rang on the switched nodes or, damped, took d_cosim back in time at edges of ph1. A looser truncation tolerance (xtrtol 10) took about a fifth off a run but flipped the latch at two of the nine points, and a start from a full-supply operating point flipped it at the same points (1.65). Its time-out is 90 minutes.
+- The circuit bench took 6.2 to 8.6 CPU minutes a run in the CI run of 720db56, 7.1 to 10.3 in that of ad9b158 and 7.1 to 9.0 in that of d2a05f0, against the plan's 3. Five CI runs of the same simulations on this machine, with nothing else running, took 141.1 (720db56), 133.2 (47cf1da), 155.3 (d9fb18f), 158.6 (ad9b158) and 164.9 (669732a) CPU minutes against the plan's 150, with every row's figure the same, so the host's speed moves the total by more than the margin. The CI run of d2a05f0, with the two-point trim and the wider decoder fit, took 152.7, and those of 123b871 and 113f0c4, later commits with every row's figure the same, took 161.4 and 193.1 (doc/bench_durations.rst, from the run of 113f0c4, whose ten circuit runs took 9.9 to 13.4 CPU minutes each). It runs on KLU with the clock started after the supply ramp (doc/design_notes.rst 1.57). Every setting tried that cuts the time points by a third or more, on the Gear method, damped the comparator's regeneration and left decisions to the solver's rounding (1.56, 1.57). Trapezoidal integration took less than half the time, but it rang on the switched nodes or, damped, took d_cosim back in time at edges of ph1. A looser truncation tolerance (xtrtol 10) took about a fifth off a run but flipped the latch at two of the nine points, and a start from a full-supply operating point flipped it at the same points (1.65). Its time-out is 90 minutes.
 - The comparator's NAND latch is left with both outputs high wherever the comparator ends an evaluation undecided, which the simulation gives at exactly balanced inputs (in the warm-up and at the first clock of a conversion) and, on the Gear method, at long time steps. The latch then settles by the solver's rounding when reset lifts both inputs. The circuit bench stops wherever bs moves while the comparator is in reset, and no run of the CI run of 1a5f62f did so. On KLU the solver also flipped the held latch in reset at ff, 1.62 V, 125 C and at tt, -40 C, and route loads on bs and bs_b hold every CI point (doc/design_notes.rst 1.61, 1.63, 1.64). The bench takes every rising edge of ph1 in a single time step of 0.3 to 1.5 ns, and the one flip read with the latch's nodes saved, at a longer step, fell in such a step (1.65).
 - The loop and int1 benches start the OTA common-mode feedback from initial conditions, and the second integrator's summing node settles slowly after power-up.
 
